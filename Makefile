@@ -1,0 +1,54 @@
+# ==============================================================================
+# Makefile  mazurka-clock build, benches and tests
+# ==============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: setup loop loop-negative behavioural unit test signoff pending clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Transistor loop at one corner, with its lock transient plot
+# ------------------------------------------------------------------------------
+loop: | build
+	$(SIGNOFF) sim signoff/ilcm.toml loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
+	$(PYTHON) -m mazurka.plot_lock build/signoff/ilcm.sim.loop doc/plots/lock_transient.png
+
+# -100 ps reference step instead of +100 ps; its result is kept in the datasheet
+loop-negative:
+	MAZURKA_NEGATIVE_STEP=1 $(SIGNOFF) sim signoff/ilcm.toml loop --corner $(CORNER) | tee build/loop-negative-$(CORNER).txt
+
+# Same loop with the behavioural blocks, for bring-up
+behavioural:
+	$(PYTHON) -m mazurka.behavioural --corner $(CORNER) --folder build/behavioural
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: | build
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; status=1 ;; esac; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: unit signoff pending
+
+clean:
+	rm -rf build
+
+build:
+	mkdir -p build

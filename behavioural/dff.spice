@@ -1,0 +1,10 @@
+* ==============================================================================
+* dff.spice  behavioural sampling flip-flop
+* ==============================================================================
+.subckt dff VDD VSS D CK Q
+AIN  [D CK] [dig_d dig_ck] bhv_adc
+AFF  dig_d dig_ck zero zero dig_q dig_qb bhv_dff
+AOUT [dig_q] [Q] bhv_dac
+AZERO zero bhv_zero
+.model bhv_zero d_pulldown
+.ends dff

@@ -1,0 +1,135 @@
+div16 ratio at 300 MHz and 1 GHz on both inputs, hold and power
+* ==============================================================================
+* div16.sp  divide ratio, hold and power
+* ==============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/div16.spice
+
+.param vdd  = 1.8
+.param f0   = 1e9
+.param f1   = 300e6
+.param sel  = 0
+.param off  = 60n
+
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Supplies, controls and clock drives
+* ------------------------------------------------------------------------------
+VDD   vdd  0   {vdd}
+VSEL  sel  0   {vdd*sel}
+VEN   en   0   pwl(0 0 5n 0 5.1n {vdd} {off} {vdd} {off+1e-10} 0)
+
+VCK0  ck0s 0   pulse(0 {vdd} 1n 50p 50p {0.5/f0-50p} {1/f0})
+RCK0  ck0s ck0 200
+VCK1  ck1s 0   pulse(0 {vdd} 1n 50p 50p {0.5/f1-50p} {1/f1})
+RCK1  ck1s ck1 200
+
+* ------------------------------------------------------------------------------
+* Divider under test, loaded by a logic input and route
+* ------------------------------------------------------------------------------
+XDUT  vdd 0 ck0 ck1 sel en q div16
+CQ    q   0 10f
+
+.control
+set noaskquit
+setplot const
+let ratio = vector(4)
+let hold  = -1
+
+* Each input is run at both ends of its range while the other input toggles
+* at the other end, so a leak through the mux would show in the ratio.
+foreach case 0 1 2 3
+  if $case = 0
+    alterparam f0=1e9
+    alterparam f1=300e6
+    alterparam sel=0
+    alterparam off=60n
+    let tin  = 1n
+    let stop = 110n
+  end
+  if $case = 1
+    alterparam off=1u
+    alterparam f0=1e9
+    alterparam f1=300e6
+    alterparam sel=1
+    let tin  = 1/300e6
+    let stop = 130n
+  end
+  if $case = 2
+    alterparam f0=300e6
+    alterparam f1=1e9
+    alterparam sel=0
+    let tin  = 1/300e6
+    let stop = 130n
+  end
+  if $case = 3
+    alterparam f0=300e6
+    alterparam f1=1e9
+    alterparam sel=1
+    let tin  = 1n
+    let stop = 50n
+  end
+  let const.tin = tin
+  reset
+  tran 10p $&stop
+  let half = v(vdd)[0]/2
+  let tq = -1
+  meas tran tq trig v(q) val=$&half rise=2 targ v(q) val=$&half rise=3
+  if tq < 0
+    echo error: no divided output in case $case
+    quit 1
+  end
+  let const.ratio[$case] = tq/const.tin
+
+  * hold: Q must stay put for 40 ns after EN falls with the clock running
+  if $case = 0
+    let qmax = -10
+    let qmin = -10
+    meas tran qmax max v(q) from=65n to=105n
+    meas tran qmin min v(q) from=65n to=105n
+    if qmax < -5 | qmin < -5
+      echo error: hold window not measured
+      quit 1
+    end
+    let const.hold = qmax - qmin
+  end
+end
+
+setplot const
+let r0 = ratio[0]
+let r1 = ratio[1]
+let r2 = ratio[2]
+let r3 = ratio[3]
+echo div_ratio = $&r0
+echo div_ratio_ck1_300mhz = $&r1
+echo div_ratio_ck0_300mhz = $&r2
+echo div_ratio_ck1 = $&r3
+echo hold_swing_v = $&hold
+
+* ------------------------------------------------------------------------------
+* Power at 700 MHz on CK0, over four output periods
+* ------------------------------------------------------------------------------
+alterparam f0=700e6
+alterparam f1=700e6
+alterparam sel=0
+alterparam off=1u
+reset
+tran 10p 140n
+let half = v(vdd)[0]/2
+let t2 = -1
+let t6 = -1
+let iavg = 1
+meas tran t2 when v(q)=$&half rise=2
+meas tran t6 when v(q)=$&half rise=6
+if t2 < 0 | t6 < 0
+  echo error: no divided output at 700 MHz
+  quit 1
+end
+meas tran iavg avg i(VDD) from=$&t2 to=$&t6
+let power = -iavg*2*half*1e6
+echo power_uw = $&power
+.endc
+
+.end
