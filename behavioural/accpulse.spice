@@ -4,9 +4,12 @@
 * A pulse lasts while the delayed strobe is still high after the strobe fell.
 
 .subckt accpulse VDD VSS W1 W2 W4 EN1 EN2 EN3 P1 P2 P3
-T1 W1 VSS w1late VSS Z0=1k TD=300p
-T2 W4 VSS w4late VSS Z0=1k TD=300p
-T3 W2 VSS w2late VSS Z0=1k TD=300p
+B4 w1copy VSS V = v(W1,VSS)
+B5 w4copy VSS V = v(W4,VSS)
+B6 w2copy VSS V = v(W2,VSS)
+T1 w1copy VSS w1late VSS Z0=1k TD=300p
+T2 w4copy VSS w4late VSS Z0=1k TD=300p
+T3 w2copy VSS w2late VSS Z0=1k TD=300p
 R1 w1late VSS 1k
 R2 w4late VSS 1k
 R3 w2late VSS 1k

@@ -71,14 +71,17 @@ signoff/pending.
      - serious
      - Samplers clock on the falling SOUT edge inside each token window.
      - Bench edges (alternating-sign comparisons at E0 to E4, 10 fs, 1 ps and
-       100 ps), every corner.
+       100 ps), every corner. The 10 fs comparisons all decide 1, so that
+       part does not alternate yet (listed).
    * - DR-8
      - A 150-period transistor run cannot show LOCK or settle VC2 and VC3.
      - moderate
      - 64-period lock windows, 250-period run from the tracking state with
        VC2 and VC3 from transistor balance runs at the corner.
      - Bench loop prints the lock period, DER ones-fractions, VC changes and
-       CPU time.
+       CPU time. The whole transistor loop costs hours for 250 periods, so the
+       bench uses the two-run method: ten periods on transistors and a
+       250-period behavioural settling run fitted to them.
    * - DR-9
      - A 2 mV VREG ripple budget gives a -43 dBc sideband.
      - moderate

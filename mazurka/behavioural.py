@@ -44,10 +44,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--folder", default="build/behavioural")
-    parser.add_argument("transistors", nargs="*", help="blocks taken from circuits/")
+    parser.add_argument("--step", type=float, default=loop.PHASE_STEP, help="reference phase step, seconds")
+    parser.add_argument("transistors", nargs="*", help="blocks taken from circuits/ ('all' for every block)")
     arguments = parser.parse_args()
-    os.environ.update(prepare(arguments.folder, arguments.corner, arguments.transistors))
-    return loop.main()
+    transistors = BLOCKS if arguments.transistors == ["all"] else arguments.transistors
+    unknown = sorted(set(transistors) - set(BLOCKS))
+    if unknown:
+        parser.error("no such block: " + ", ".join(unknown))
+    os.environ.update(prepare(arguments.folder, arguments.corner, transistors))
+    return loop.main(arguments.step)
 
 
 if __name__ == "__main__":

@@ -56,11 +56,12 @@ def run(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     before = os.times()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log_path = folder / f"{name}.log"
+    with log_path.open("w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = log_path.read_text(errors="replace")
     problems = check_log(log)
     if done.returncode != 0:
         problems.append(f"ngspice exit code {done.returncode}")

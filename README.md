@@ -22,19 +22,46 @@ Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junc
 
 The figures below come from the schematic (no block is drawn yet). Each names the bench and corner that made it. A figure that the settling run of the loop bench gives comes from a behavioural loop fitted to that corner's transistor benches, and says so.
 
-RESULTS_TABLE
+The following table lists the figures at the typical corner (1.80 V, 27 C). Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner tt`. Loop figures come from the loop bench run as `python3 -m mazurka.behavioural --folder DIR all`, which builds the same model header and block netlist as the sign-off tool. Every figure comes from the schematic.
+
+| figure | value | limit | bench, corner |
+|---|---|---|---|
+| free-running ring at the presets | 699.7 MHz | 700 MHz | loop, presets, tt |
+| ring K_T at 700 MHz | 2393 ps/V | | loop, presets, tt |
+| presets: band, VREFC code, delay-line code | 7, 21, 3 | | loop, presets, tt |
+| PULSE to E0 | 838 ps | about half a ring period | loop, presets, tt |
+| slope shift delta over VC3 0.4 to 1.4 V | 0.22 to 0.02 ps | crosses zero | loop, presets, tt |
+| output frequency, whole transistor loop | 548 MHz | 700 MHz | loop, transistor run, tt |
+| cycles per reference period, whole transistor loop | 5 and 6 | exactly 7 | loop, transistor run, tt |
+| loop.locked | 0 | 1 | loop, tt |
+| CPU time of the transistor run (11 periods) | 400 s | | loop, transistor run, tt |
+| realignment fraction, early / late ring | 0.36 / 0.61 | 0.2 to 0.8 | injection, tt |
+| charge per pulse up, tracking | 0.78 to 0.82 fC | at least 0.5 fC | acc, tt |
+| charge per pulse down, tracking | 0.72 to 1.08 fC | at least 0.5 fC | acc, tt |
+| up against down step | 31.5 % | at most 20 % | acc, tt |
+| parasitic residual per pulse | 25.1 % of a step | at most 10 % | acc, tt |
+| gear ratio | 13.5 to 18.3 | 7 to 9 | acc, tt |
+| step change with tolerances ten times tighter | under 0.03 % | under 5 % | acc and acc_tight, tt |
+| samples that differ from their own edge's decision | 0 of 9 | 0 | edges, tt |
+| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.47 / 3.56 mV | 0.4 mV | ldo_ripple, tt |
+| delay-line span | 1.95 to 4.69 ns | 2.8 to 4.1 ns inside | vcdl, tt |
+| output duty cycle, 12 mismatch samples | 48.46 to 50.35 % | 45 to 55 % | buffer, tt |
+| injection pulse width | 185.6 ps | about 180 ps | pulse, tt |
+| prescaler ratio at 1 GHz, power at 700 MHz | 16, 77.9 uW | 16 | div16, tt |
+
+The whole transistor loop does not hold 700 MHz yet. Inside the loop VREFC and VREG fall within 30 ns to well below the values that the presets found for the free-running ring, and the ring settles near 548 MHz (doc/notes/loop-vreg-drop.md). The lock, power and corner rows of the loop therefore stay open in signoff/pending.
 
 ## 3. Loop bench
 
 The specification asks for the closed loop on transistors, run until its phase error has settled. The whole transistor loop (about 800 MOSFETs) costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so 250 reference periods would take about four CPU hours a corner. The loop bench therefore uses the two-run method of the specification:
 
 1. Presets are found on transistors at the corner: the band code, the ring supply for 700 MHz, the VREFC code and VC1 on the free-running ring and its LDO, the delay-line code and VC2 on the delay line with its loads, and the VC3 balance on the injected ring.
-2. The transistor run simulates the whole loop for twelve reference periods, started in lock from the tracking state, with VC1 offset by 20 steps and a +100 ps reference step at the fifth period (trap, at most 100 steps a ring period, KLU). It shows that every period holds exactly seven output cycles, that each DER matches its own detector input measured from the edges, and that each accumulator moves its control with the sign of its DER.
+2. The transistor run simulates the whole loop for eleven reference periods, the ten after the first started in lock from the tracking state, with VC1 offset by 20 steps and a +100 ps reference step at the fifth reference edge (trap, at most 100 steps a ring period, KLU). It shows that every period holds exactly seven output cycles, that each DER matches its own detector input measured from the edges, and that each accumulator moves its control with the sign of its DER.
 3. The settling run is an edge-level behavioural loop (`mazurka/settle.py`) fitted to the presets and to the transistor run (ring gain, realignment fraction, delay-line slope and offset, slope shift). It runs 250 periods from the same start and applies the lock rule over the last two 64-period windows.
 
-`loop.locked` is 1 only when the settling run locks and the transistor run shows the right count and the right sign of every correction. Power and the transistor-run spur come from the last five periods of the transistor run.
+`loop.locked` is 1 only when the transistor run holds exactly seven cycles in every period after the first, shows the right sign of every correction, and the settling run locks. The settling run is fitted to the transistor run, so it is run only when the transistor run holds the count. Power and the transistor-run spur come from the last five periods of the transistor run, and power is given only when the count holds.
 
-LOOP_CPU
+On one core at tt the presets took about 9 CPU minutes and the 11-period transistor run about 7 minutes (400 s), once its operating point converged with gmin stepping. The settling run takes under a second.
 
 ## 4. Use
 
@@ -48,7 +75,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-`make loop-negative` runs the loop bench with a -100 ps reference step instead. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`.
+`make loop-negative` runs the loop bench with a -100 ps reference step instead; it has not been run yet, because the positive step does not lock either. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time, and the whole transistor loop is the case that fails.
 
 ## 5. Repository
 
