@@ -178,23 +178,34 @@ class Loop:
         self.presets.update(vc1=vc1, fine_gain_mhz_per_v=gain / 1e6, free_run_mhz=check / 1e6)
         self.presets["supply_state"] = self.supply_state(band, code, vc1)
 
-    def supply_state(self, band, code, vc1):
-        """Operating point of bias, VREFC DAC and LDO, as reached by source stepping.
+    def supply_state(self, band, code, vc1, settle=100e-9):
+        """Node voltages of bias, VREFC DAC and LDO with the ring running.
 
-        The DAC buffer and the LDO have more than one DC solution, and gmin
-        stepping in the whole loop lands on one with VREFC 23 mV and VREG
-        120 mV low. The whole loop is pointed at this one by .nodeset.
+        The whole loop starts from a DC point with the ring held still, where
+        the LDO's pass device carries almost nothing. Its gate then takes
+        longer than the run to reach the running ring's current, and VREG
+        sags by 100 mV meanwhile. The loop is therefore started from the
+        state these blocks reach under the free-running ring.
         """
         deck = self.free_run_deck([(band, code, vc1)]).replace(".options method=trap ", ".options method=trap gminsteps=0 ", 1)
-        log = self.simulate("supply_state", deck.split("\ntran ")[0] + "\nop\nprint all\nquit\n.endc\n.end\n")
-        state = {}
-        for name, number in re.findall(r"(?m)^(\S+)\s+=\s+([-+]?\d\.\d+e[-+]\d+)\s*$", log):
+        log = self.simulate("supply_nodes", deck.split("\ntran ")[0] + "\nop\nprint all\nquit\n.endc\n.end\n")
+        nodes = []
+        for name in re.findall(r"(?m)^(\S+)\s+=\s+[-+]?\d\.\d+e[-+]\d+\s*$", log):
             node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
             if re.match(r"(xbias|xdac|xldo)\.|(vreg|vrefc|pre1|pre2|pre3|ibias)$", node, re.I) and "#" not in node:
-                state[node.lower()] = float(number)
-        if "vreg" not in state or "vrefc" not in state:
+                nodes.append(node.lower())
+        if "vreg" not in nodes or "vrefc" not in nodes:
             raise SimulationError("the supply operating point gave no VREG or VREFC")
-        return state
+        measures = [f"meas tran node{k} find v({node}) at={settle:.4e}" for k, node in enumerate(nodes)]
+        prints = [f"print node{k}" for k in range(len(nodes))]
+        head, tail = deck.split("\ntran ", 1)
+        tran = f"tran 5p {settle:.4e} 0 {1 / F_TARGET / 50:.3e}"
+        log = self.simulate("supply_state", head + "\n" + tran + "\n" + "\n".join(measures + prints) + "\nquit\n.endc\n.end\n")
+        found = spice.values(log)
+        missing = [node for k, node in enumerate(nodes) if f"node{k}" not in found]
+        if missing:
+            raise SimulationError(f"the running supply gave no value for {', '.join(missing[:3])}")
+        return {node: found[f"node{k}"] for k, node in enumerate(nodes)}
 
     @staticmethod
     def supply_line(raw):
@@ -351,7 +362,7 @@ class Loop:
                 "VDD VDD 0 {vdd}", "VVSS VSS 0 0",
                 f"XDUT {' '.join(fixture.top_ports())} ilcm",
                 f".ic v(xdut.vc1)={p['vc1'] + VC1_OFFSET * STEP_VC1:.6f} v(xdut.vc2)={p['vc2_coarse']:.6f} v(xdut.vc3)={p['vc3']:.6f}",
-                ".nodeset " + " ".join(f"v(xdut.{node})={level:.6f}" for node, level in p["supply_state"].items()),
+                ".ic " + " ".join(f"v(xdut.{node})={level:.6f}" for node, level in p["supply_state"].items()),
                 self.ring_start("xdut.")]
         table = self.folder / f"{name}.txt"
         control = ["set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -425,13 +436,13 @@ class Loop:
             "t_tau_error_ps": (self.short["tau"] - 2 / F_TARGET) * 1e12,
             "t_frequency_mhz": frequency / 1e6,
             "t_vreg_v": vreg,
-            "t_spur_dbc": measure.spur_dbc(late, 1 / T_REF),
             "cpu_s": cpu,
         }
         # Power is the specification's at 700 MHz, so it is given only where the
         # loop holds the count.
         if figures["t_count_min"] == figures["t_count_max"] == RATIO:
             figures["power_mw"] = measure.average_power(t, -wave["i(vdd)"], self.vdd, *window) * 1e3
+            figures["spur_dbc"] = measure.spur_dbc(late, 1 / T_REF)
         return figures
 
     # --------------------------------------------------------------------------
@@ -472,7 +483,7 @@ class Loop:
             "der3_ones": measure.ones_fraction(ders[last, 2]),
             "dvc2_mv": float(controls[-1, 1] - fit.vc2_0) * 1e3,
             "dvc3_mv": float(controls[-1, 2] - p["vc3"]) * 1e3,
-            "spur_dbc": measure.spur_dbc(edges[(edges >= window[0]) & (edges < window[1])], 1 / T_REF),
+            "settle_spur_dbc": measure.spur_dbc(edges[(edges >= window[0]) & (edges < window[1])], 1 / T_REF),
         }
 
 
