@@ -22,7 +22,7 @@ Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junc
 
 The figures below come from the schematic (no block is drawn yet). Each names the bench and corner that made it. A figure that the settling run of the loop bench gives comes from a behavioural loop fitted to that corner's transistor benches, and says so.
 
-The following table lists the figures at the typical corner (1.80 V, 27 C). Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner tt`. Loop figures come from the loop bench run as `python3 -m mazurka.behavioural --folder DIR all`, which builds the same model header and block netlist as the sign-off tool. Every figure comes from the schematic.
+The following table lists the figures at the typical corner (1.80 V, 27 C). Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner tt`. Loop figures come from the loop bench's own code (`mazurka/loop.py`) run at tt through `mazurka/behavioural.py` with every block on transistors, which builds the same model header and block netlist as the sign-off tool. The presets and the transistor run were made in two sittings of that code, the second after the supply start was changed. Every figure comes from the schematic.
 
 | figure | value | limit | bench, corner |
 |---|---|---|---|
@@ -31,10 +31,16 @@ The following table lists the figures at the typical corner (1.80 V, 27 C). Bloc
 | presets: band, VREFC code, delay-line code | 7, 21, 3 | | loop, presets, tt |
 | PULSE to E0 | 838 ps | about half a ring period | loop, presets, tt |
 | slope shift delta over VC3 0.4 to 1.4 V | 0.22 to 0.02 ps | crosses zero | loop, presets, tt |
-| output frequency, whole transistor loop | 548 MHz | 700 MHz | loop, transistor run, tt |
-| cycles per reference period, whole transistor loop | 5 and 6 | exactly 7 | loop, transistor run, tt |
-| loop.locked | 0 | 1 | loop, tt |
-| CPU time of the transistor run (11 periods) | 400 s | | loop, transistor run, tt |
+| output frequency, whole transistor loop | 698.7 MHz | 700 MHz | loop, transistor run, tt |
+| cycles per reference period, whole transistor loop | 7 in every period | exactly 7 | loop, transistor run, tt |
+| DER against its own detector input (beyond 30 ps), pump step against its DER | 0 wrong of 6, 0 wrong | 0 | loop, transistor run, tt |
+| realignment fraction after the +100 ps step | 0.50 | | loop, transistor run, tt |
+| delay-line error left by the presets | -15.7 ps | | loop, transistor run, tt |
+| supply power, last 5 periods | 2.24 mW | at most 5 mW (stretch 3) | loop, transistor run, tt |
+| reference spur, last 5 periods | -39.8 dBc | at most -35 dBc (stretch -40) | loop, transistor run, tt |
+| lock rule met, settling run | from period 128 | | loop, settling run (behavioural fit), tt |
+| loop.locked (two-run method) | 1 | 1 | loop, tt |
+| CPU time of the transistor run (11 periods) | 537 s | | loop, transistor run, tt |
 | realignment fraction, early / late ring | 0.36 / 0.61 | 0.2 to 0.8 | injection, tt |
 | charge per pulse up, tracking | 0.78 to 0.82 fC | at least 0.5 fC | acc, tt |
 | charge per pulse down, tracking | 0.72 to 1.08 fC | at least 0.5 fC | acc, tt |
@@ -49,7 +55,7 @@ The following table lists the figures at the typical corner (1.80 V, 27 C). Bloc
 | injection pulse width | 185.6 ps | about 180 ps | pulse, tt |
 | prescaler ratio at 1 GHz, power at 700 MHz | 16, 77.9 uW | 16 | div16, tt |
 
-The whole transistor loop does not hold 700 MHz yet. Inside the loop VREFC and VREG fall within 30 ns to well below the values that the presets found for the free-running ring, and the ring settles near 548 MHz (doc/notes/loop-vreg-drop.md). The lock, power and corner rows of the loop therefore stay open in signoff/pending.
+The spur above is taken over the last five of eleven transistor periods, while the frequency loop is still pulling out the 20-step VC1 offset and a 15.7 ps delay-line error, and it comes from the schematic. The specification's spur row asks for the settled loop with the extracted ring, so it stays open. The lock transient of this run is plotted in doc/plots/lock_transient.png (made by `python3 -m mazurka.plot_lock`).
 
 ## 3. Loop bench
 
@@ -61,7 +67,7 @@ The specification asks for the closed loop on transistors, run until its phase e
 
 `loop.locked` is 1 only when the transistor run holds exactly seven cycles in every period after the first, shows the right sign of every correction, and the settling run locks. The settling run is fitted to the transistor run, so it is run only when the transistor run holds the count. Power and the transistor-run spur come from the last five periods of the transistor run, and power is given only when the count holds.
 
-On one core at tt the presets took about 9 CPU minutes and the 11-period transistor run about 7 minutes (400 s), once its operating point converged with gmin stepping. The settling run takes under a second.
+On one core at tt the presets took about 11 CPU minutes and the 11-period transistor run 537 s, so one corner takes about 20 minutes. The settling run takes under a second. The transistor run starts its bias, DAC and LDO from the node voltages that they reach under the free-running ring, because from a DC point with the ring held still the LDO needs longer than the run to take up the ring's current (doc/notes/loop-vreg-drop.md).
 
 ## 4. Use
 
@@ -75,7 +81,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-`make loop-negative` runs the loop bench with a -100 ps reference step instead; it has not been run yet, because the positive step does not lock either. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time, and the whole transistor loop is the case that fails.
+`make loop-negative` runs the loop bench with a -100 ps reference step instead; it has not been run yet. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time.
 
 ## 5. Repository
 
