@@ -1,7 +1,7 @@
 # ==============================================================================
 # loop.py  closed-loop transistor bench at 700 MHz
 # ==============================================================================
-"""Finds the corner's presets on transistors, then runs the whole loop.
+"""Presets on transistors, a short whole-loop transistor run and a settling run.
 
 Run by the sign-off tool as the command of bench loop, which sets
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. Prints 'name = number'.
@@ -9,10 +9,8 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. Prints 'name = number'.
 
 import json
 import math
-import os
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -37,8 +35,8 @@ SHORT_STEP     = 4
 STEPS_A_PERIOD = 100
 TOLERANCES     = "klu reltol=1e-4 abstol=1e-12 vntol=1e-6 xtrtol=7"
 PHASE_SETTLED  = 2e-12                 # settled: drift and spread of the output phase under this
-DETECTOR_MARGIN = 30e-12               # beyond the BBPD's static offset
-RING_START     = "low"                 # ring state at t = 0: N1 low, N2 high
+DETECTOR_MARGIN    = 30e-12            # beyond the BBPD's static offset
+RING_START         = "low"             # ring state at t = 0: N1 low, N2 high
 RING_START_FLIPPED = "high"
 
 FREE_RUN = ["XBIAS", "XDAC", "XLDO", "XRING", "XBANK", "XSHIFT"]

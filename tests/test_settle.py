@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_settle.py  known answers for the behavioural settling run
 # ==============================================================================
-import numpy as np
 import pytest
 
 from mazurka import measure, settle
