@@ -23,7 +23,7 @@ loop: | build
 
 # -100 ps reference step instead of +100 ps, every block on transistors; its result is kept in the README
 loop-negative: | build
-	$(PYTHON) -m mazurka.behavioural --corner $(CORNER) --folder build/loop-negative --step -100e-12 all | tee build/loop-negative-$(CORNER).txt
+	$(PYTHON) -m mazurka.behavioural --corner $(CORNER) --folder build/loop-negative --step=-100e-12 all | tee build/loop-negative-$(CORNER).txt
 
 # Same loop with the behavioural blocks, for bring-up
 behavioural:
