@@ -1,10 +1,12 @@
 # ==============================================================================
 # Makefile  mazurka-clock build, benches and tests
 # ==============================================================================
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= tt
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER      ?= tt
 
 .PHONY: setup loop loop-negative behavioural unit test signoff pending clean
 

@@ -22,7 +22,7 @@ BLOCKS = ["bias", "refbuf", "pulsegen", "ring", "bandbank", "vrefdac", "ldo", "l
 
 
 def prepare(folder, corner, transistors):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp = CORNERS[corner]
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
