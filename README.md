@@ -30,7 +30,7 @@ The following table lists the figures at the typical corner (1.80 V, 27 C). Bloc
 | ring K_T at 700 MHz | 2393 ps/V | | loop, presets, tt |
 | presets: band, VREFC code, delay-line code | 7, 21, 3 | | loop, presets, tt |
 | PULSE to E0 | 838 ps | about half a ring period | loop, presets, tt |
-| slope shift delta over VC3 0.4 to 1.4 V | 0.22 to 0.02 ps | crosses zero | loop, presets, tt |
+| slope shift delta over VC3 0.4 to 1.4 V, no zero crossing (VC3 preset 1.34 V) | 0.22 to 0.02 ps | | loop, presets, tt |
 | output frequency, whole transistor loop | 698.7 MHz | 700 MHz | loop, transistor run, tt |
 | cycles per reference period, whole transistor loop | 7 in every period | exactly 7 | loop, transistor run, tt |
 | DER against its own detector input (beyond 30 ps), pump step against its DER | 0 wrong of 6, 0 wrong | 0 | loop, transistor run, tt |
