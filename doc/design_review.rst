@@ -93,7 +93,7 @@ signoff/pending.
      - moderate
      - Switch between the opposite-phase nodes N1 and N2.
      - Bench injection (beta early and late); make loop-negative runs the
-       loop with a -100 ps step.
+       loop with a -100 ps step, which locked at tt (beta 0.51).
    * - DR-11
      - Coarse VREFC tracking steps by 7.1 mV (10 ps of period with the
        planned K_T, 17.6 ps with the measured 2.48 ns/V), while ACC1 corrects

@@ -55,6 +55,10 @@ The following table lists the figures at the typical corner (1.80 V, 27 C). Bloc
 | injection pulse width | 185.6 ps | about 180 ps | pulse, tt |
 | prescaler ratio at 1 GHz, power at 700 MHz | 16, 77.9 uW | 16 | div16, tt |
 
+A sign-off run of the same loop code in a clean clone (`signoff run signoff/ilcm.toml`, verdict SIGNOFF FAIL only on the prescaler row and the tolerance goals, both now listed as open) gave at tt locked = 1, 698.7 MHz with seven cycles in every period, no wrong detector or pump sign, beta 0.50, 2.24 mW and -39.5 dBc, with 652 s of CPU for the presets and 482 s for the transistor run. At ss the same run held six or seven cycles a period and ended at 698.9 MHz, so it did not lock, and lock_corners stays open.
+
+`make loop-negative` (reference step of -100 ps, every block on transistors, tt) printed locked = 1, seven cycles in every period, no wrong sign, beta 0.51, 2.24 mW and -35.4 dBc over the last five periods (DR-10).
+
 The spur above is taken over the last five of eleven transistor periods, while the frequency loop is still pulling out the 20-step VC1 offset and a 15.7 ps delay-line error, and it comes from the schematic. The specification's spur row asks for the settled loop with the extracted ring, so it stays open. The lock transient of this run is plotted in doc/plots/lock_transient.png (made by `python3 -m mazurka.plot_lock`).
 
 ## 3. Loop bench
@@ -81,7 +85,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-`make loop-negative` runs the loop bench with a -100 ps reference step instead; it has not been run yet. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time.
+`make loop-negative` runs the loop bench with a -100 ps reference step instead. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time.
 
 ## 5. Repository
 
