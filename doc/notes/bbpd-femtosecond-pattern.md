@@ -1,3 +1,5 @@
-# bbpd: the 10 fs period does not alternate in the edges testbench
+# bbpd: the 10 fs period did not alternate in the edges testbench
 
-The edges testbench finds the detector's trip point by bisection on a single edge before the main run and then places the 10 fs edges around it. In the main run every 10 fs edge resolved to 1 at tt and ss, so the trip point inside the running pattern lies more than 10 fs away from the one found on the lone edge. Moving the strobe gates of edgesel from CK to the buffered clock, so that SOUT sees the same load in every token state, did not change this. The remaining difference is below the accuracy that the default transient tolerances give on a 60 ps edge. The flip-flop check is not affected, because it compares each DER with the decision actually taken at its own edge, and the testbench prints the number of PD changes per magnitude so that a period without changes is visible.
+The edges testbench found the detector's trip point by bisection on a single edge before the main run and placed the 10 fs edges around it. In the main run every 10 fs edge resolved to 1 at tt and ss, so three of the seven were wrong and PD did not change once in that period (edges, tt, schematic). Moving the strobe gates of edgesel from CK to the buffered clock, so that SOUT sees the same load in every token state, did not change this.
+
+The cause is the memory of the running pattern, not the accuracy of the simulator. At tt the lone edge trips at 24.883 ps, while inside the pattern the 10 fs edges all decide 1 at 24.915 ps and all decide 0 at 24.979 ps. Even at the default tolerances the imbalance of the latch 150 ps after the clock differs by 56 mV between the +10 fs and -10 fs edges, and edges of the same sign agree within 0.2 mV. The comparisons were therefore resolved but not centred. The testbench now trims the offset inside the running pattern, as described in the note on the 10 fs comparisons about the in-pattern offset.
