@@ -1,5 +1,5 @@
 * ==============================================================================
-* ring.spice  five-stage lvt ring with injection switch
+* ring.spice  five-stage lvt ring, injection switch and slope control
 * ==============================================================================
 .subckt ring VREG VDD VSS PULSE INJ_EN VC3 N1 N2 N3 N4 N5
 
@@ -40,7 +40,7 @@ Cw5  N5 VSS 2f   $ est. wire
 
 * N1 and N2 are opposite in phase, so the switch pulls a late ring and an early
 * ring alike. Note that it also has a second stable point half a period away.
-XNI  N1 GATE N2 VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.23 as=0.23 pd=2.18  ps=2.18   $ beta 0.39 early, 0.64 late
+XNI  N1 GATE N2 VSS   sky130_fd_pr__nfet_01v8     w=0.7  l=0.15 ad=0.20 as=0.20 pd=1.98  ps=1.98   $ fraction 0.6 to 0.7 at tt with the stretched gate
 
 * ------------------------------------------------------------------------------
 * Injection gate driver
@@ -52,15 +52,68 @@ XPG2 PULSEB INJ_EN VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 
 XNG1 PULSEB PULSE  STACK VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ stacked pair, sharp fall
 XNG2 STACK  INJ_EN VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ stacked pair, sharp fall
 
-* slope bias, about 12 uA at VC3 1.4 V
-XNB  SLOPE  VC3    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.12 as=0.12 pd=1.42  ps=1.42   $ lvt, still conducts at VC3 0.4 V
-XPB  SLOPE  SLOPE  VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ mirror reference
-
-* gate drive
-XPS  STARVE SLOPE  VDD   VDD  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16x mirror sets the gate slope
-XPD  GATE   PULSEB STARVE VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ starved pull-up
-XPF  GATE   PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ slope floor at low VC3
-XND  GATE   PULSEB VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ fast release, holds gate low
+* The gate is held on past the pulse until a hold node discharges, so that the
+* switch spans the N1-N2 crossing for an early ring as well as a late one.
+XGP  GHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse
+XGN  GHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=3    l=1    ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 3x the reference, window near 0.4 ns at tt
+XGC  GHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=1 l=1                                                         $ about 2.8 fF, twice the node's own
+XGI1 GHB    GHOLD  VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ trip point near VDD/2
+XGI2 GHB    GHOLD  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XGD1 GATE   GHB    VDD   VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ gate edge near 50 ps into the switch
+XGD2 GATE   GHB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ holds the gate low between pulses
 CwG  GATE   VSS 1f   $ est. wire
+
+* ------------------------------------------------------------------------------
+* Slope controller
+* ------------------------------------------------------------------------------
+
+* reference current, about 5 uA
+XRR  VDD    NREF   VSS        sky130_fd_pr__res_xhigh_po  w=0.35 l=32                                          $ about 230 kohm
+XNR  NREF   NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ diode, long l for matching
+
+* balance reference, VDD/2
+XRV1 VDD    VREF   VSS        sky130_fd_pr__res_xhigh_po  w=0.35 l=60                                          $ about 440 kohm, 2 uA
+XRV2 VREF   VSS    VSS        sky130_fd_pr__res_xhigh_po  w=0.35 l=60                                          $ equal half
+
+* VC3 against VREF
+XNT  TAIL   NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 5 uA tail
+XDA  BPA    VC3    TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ weak pair, steers over about 0.4 V
+XDB  BPB    VREF   TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ as XDA
+XLA  BPA    BPA    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ diode load, long l for matching
+XLB  BPB    BPB    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ as XLA
+
+* branch currents to sink bias
+XMA  BNA    BPA    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ 1:1 of XLA
+XMB  BNB    BPB    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ 1:1 of XLB
+XKA  BNA    BNA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ diode for the sinks
+XKB  BNB    BNB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ diode for the sinks
+XCA  BNA    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF, holds the bias against drain kicks
+XCB  BNB    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ as XCA
+
+* post-pulse window, set by the pulse, expiring about 2 ns later
+XWP  WHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse
+XWN  WHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 5 uA discharge sets the length
+XCW  WHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8                                                     $ about 8 fF
+XWI1 EXPIRED WHOLD VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, slow edge is fine here
+XWI2 EXPIRED WHOLD VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* The window closes only while N2 and N5 are both high, a phase in which
+* neither path acts, so it never cuts a pair of corrections in half. WIN is
+* dynamic for the few nanoseconds it is high.
+XWS  WIN    PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ opens the window in the pulse
+XWE1 WIN    EXPIRED WE1  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ on top, shields WIN from the ring nodes
+XWE2 WE1    N2     WE2   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum load on the ring
+XWE3 WE2    N5     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum load on the ring
+CwW  WIN    VSS 1f   $ est. wire
+
+* Speed path: extra pull-down on the falling N4 while N1 is high. Hold path:
+* pull-down on N3 while N4 is still high, which delays the rising N3. Each
+* acts on one edge only, one stage apart, inside the same window.
+XSA1 N4     N1     SA1   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, every fF on the ring costs band range
+XSA2 SA1    WIN    SA2   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58   $ window switch
+XSA3 SA2    BNA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 2x branch A, up to 10 uA
+XSB1 N3     N4     SB1   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, as XSA1
+XSB2 SB1    WIN    SB2   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58   $ window switch
+XSB3 SB2    BNB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 2x branch B, up to 10 uA
 
 .ends ring

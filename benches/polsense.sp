@@ -1,0 +1,267 @@
+SOUT polarity after injection in both stable phases, three modes
+* ==============================================================================
+* polsense.sp  polarity sampler on the injected ring, 500 to 700 MHz
+* ==============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/refbuf.spice
+.include circuits/pulsegen.spice
+.include circuits/ring.spice
+.include circuits/bandbank.spice
+.include circuits/lvlshift.spice
+.include circuits/outbuf.spice
+.include circuits/polsense.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd = 1.8
+
+.options method=trap
+.csparam supply = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies and static controls
+* ------------------------------------------------------------------------------
+VDD     VDD      0  {vdd}
+VREG    VREG     0  1.2
+VINJ    INJ_EN   0  0
+VVC3    VC3      0  0.9
+VB0     B0       0  0
+VB1     B1       0  0
+VB2     B2       0  0
+VB3     B3       0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference and injection path
+* ------------------------------------------------------------------------------
+VREFGEN REFGEN   0  PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+RREF    REFGEN   REF_CLK  50
+CREFPAD REF_CLK  0  150f
+XREFBUF VDD 0 REF_CLK REFB  refbuf
+XPULSE  VDD 0 REFB    PULSE pulsegen
+CWREFB  REFB     0  4f    $ est. wire
+CWPULSE PULSE    0  6f    $ est. wire, ring, edge selector and sampler
+CSEL    PULSE    0  2f    $ edge selector input
+
+* ------------------------------------------------------------------------------
+* Injected ring, sampler and loads
+* ------------------------------------------------------------------------------
+XRING   VREG VDD 0 PULSE INJ_EN VC3 N1 N2 N3 N4 N5  ring
+XBANK   0 N1 N2 N3 N4 N5 B0 B1 B2 B3               bandbank
+XSHIFT  VDD 0 N5   SOUT     lvlshift
+XPOL    VDD 0 SOUT PULSE POL polsense
+CWSOUT  SOUT     0  20f   $ est. wire
+CSOUT   SOUT     0  36f   $ bbpd, vcdl, edgesel and div16 inputs
+XOUT    VDD 0 SOUT CLK_OUT  outbuf
+CWOUT   CLK_OUT  0  150f  $ est. wire, route to the next stage
+XLOAD   CLK_OUT 0 0 VDD VDD LOAD_OUT sky130_fd_sc_hd__clkbuf_16
+CLOAD   LOAD_OUT 0  500f
+CPOL    POL      0  2f    $ synchroniser input of the logic
+
+.ic v(N1)=0 v(N2)=1.2 v(N3)=0 v(N4)=1.2
+
+.control
+let half        = supply/2
+let f_try       = 0
+let v_try       = 0
+let ring_half   = 0
+let f_target    = 0
+let code        = 0
+let code_start  = 0
+let mode        = 5
+let t_ring      = 0
+let ref_delay   = 0
+let attempt_ph  = 0
+let seen_right  = 0
+let seen_wrong  = 0
+let pol_right   = 0
+let pol_wrong   = 0
+let margin      = 1
+let shift_frac  = 0
+
+* ------------------------------------------------------------------------------
+* Each mode: trim, then lock in both phases
+* ------------------------------------------------------------------------------
+while mode < 8
+  let f_target   = mode*100e6
+  let code_start = 7 + 4*(7 - mode)
+  alter VINJ dc = 0
+  alter @VREFGEN[pulse] = [ 0 $&supply 5n 100p 100p 4.9n 10n ]
+
+  let code    = code_start
+  let attempt = 0
+  let trimmed = 0
+  while attempt < 4
+    let bit0 = code - 2*floor(code/2)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit3 = floor(code/8)
+    let vb0  = bit0*supply
+    let vb1  = bit1*supply
+    let vb2  = bit2*supply
+    let vb3  = bit3*supply
+    alter VB0 dc = $&vb0
+    alter VB1 dc = $&vb1
+    alter VB2 dc = $&vb2
+    alter VB3 dc = $&vb3
+    let v_a  = 1.15
+    let v_b  = 1.30
+    let f_a  = 0
+    let f_b  = 0
+    let step = 0
+    while step < 7
+      if step = 0
+        let v_try = v_a
+      end
+      if step = 1
+        let v_try = v_b
+      end
+      if step > 1
+        let v_try = v_b + (f_target - f_b)*(v_b - v_a)/(f_b - f_a)
+        let v_a = v_b
+        let f_a = f_b
+        let v_b = v_try
+      end
+      if v_try > 1.6
+        let v_try = 1.6
+      end
+      if v_try < 0.85
+        let v_try = 0.85
+      end
+      alter VREG dc = $&v_try
+      tran 10p 30n 0 10p uic
+      let ring_half = v_try/2
+      let t_first = -1
+      let t_last  = -1
+      meas tran t_first when v(N5)=$&ring_half rise=1 td=6n
+      meas tran t_last  when v(N5)=$&ring_half rise=7 td=6n
+      if t_first < 0 | t_last < 0
+        echo "polsense: free-running ring did not oscillate at VREG $&v_try"
+        quit 1
+      end
+      let f_try = 6/(t_last - t_first)
+      echo "trim: band $&code  vreg $&v_try  free-running $&f_try"
+      if step = 0
+        let f_a = f_try
+      else
+        let f_b = f_try
+      end
+      let step = step + 1
+      if step > 2 & abs(f_try - f_target) < 1e-4*f_target
+        let step = 7
+      end
+      destroy
+    end
+    if abs(f_try - f_target) > 5e-4*f_target
+      echo "polsense: VREG trim did not converge"
+      quit 1
+    end
+    let trimmed = 1
+    if v_try > 1.35 & code > 1 & attempt < 3
+      let code = code - 2
+      let trimmed = 0
+    end
+    if v_try < 1.1 & code < 14 & attempt < 3
+      let code = code + 2
+      let trimmed = 0
+    end
+    let attempt = attempt + 1
+    if trimmed = 1
+      let attempt = 4
+    end
+  end
+  if v_try > 1.5 | v_try < 0.95
+    echo "polsense: no band reaches the mode inside the VREG window"
+    quit 1
+  end
+  let t_ring    = 1/f_try
+  let ring_half = v_try/2
+
+  * The reference is moved by a half, then a quarter and three quarters of a
+  * ring period until both stable phases have been reached. The right phase
+  * has E0 over half a ring period after PULSE.
+  alter VINJ dc = $&supply
+  let seen_right = 0
+  let seen_wrong = 0
+  let attempt_ph = 0
+  while attempt_ph < 4
+    if attempt_ph = 0
+      let shift_frac = 0
+    end
+    if attempt_ph = 1
+      let shift_frac = 0.5
+    end
+    if attempt_ph = 2
+      let shift_frac = 0.25
+    end
+    if attempt_ph = 3
+      let shift_frac = 0.75
+    end
+    let ref_delay = 5n + shift_frac*t_ring
+    alter @VREFGEN[pulse] = [ 0 $&supply $&ref_delay 100p 100p 4.9n 10n ]
+    tran 10p 106n 0 10p uic
+    let p9     = -1
+    let e0     = -1
+    let t_s    = -1
+    let c1     = -1
+    let c2     = -1
+    let t_next = -1
+    meas tran p9     when v(PULSE)=$&half rise=9
+    meas tran e0     when v(SOUT)=$&half rise=1 td=$&p9
+    meas tran t_s    when v(xpol.ck)=$&half rise=1 td=$&p9
+    let t_back = t_s - t_ring
+    meas tran c1     when v(SOUT)=$&half cross=1 td=$&t_back
+    meas tran c2     when v(SOUT)=$&half cross=2 td=$&t_back
+    meas tran t_next when v(SOUT)=$&half cross=1 td=$&t_s
+    let t_read = p9 + 9n
+    meas tran v_pol  find v(POL) at=$&t_read
+    if p9 < 0 | e0 < 0 | t_s < 0 | c1 < 0 | c2 < 0 | t_next < 0
+      echo "polsense: edge missing in mode $&mode"
+      quit 1
+    end
+    let t_prev = c1
+    if c2 < t_s
+      let t_prev = c2
+    end
+    let m_before = t_s - t_prev
+    let m_after  = t_next - t_s
+    if m_before < margin
+      let margin = m_before
+    end
+    if m_after < margin
+      let margin = m_after
+    end
+    let pol     = v_pol gt half
+    let phase   = (e0 - p9)/t_ring
+    let delay   = (t_s - p9)*1e12
+    if phase > 0.5
+      let seen_right = 1
+      let pol_right  = pol
+      echo "phase: mode $&mode  right  E0 at $&phase periods  sample at $&delay ps  pol $&pol"
+    else
+      let seen_wrong = 1
+      let pol_wrong  = pol
+      echo "phase: mode $&mode  wrong  E0 at $&phase periods  sample at $&delay ps  pol $&pol"
+    end
+    destroy
+    let attempt_ph = attempt_ph + 1
+    if seen_right = 1 & seen_wrong = 1
+      let attempt_ph = 4
+    end
+  end
+  if seen_right = 0 | seen_wrong = 0
+    echo "polsense: mode $&mode reached only one stable phase"
+    quit 1
+  end
+  let right = pol_right
+  let wrong = pol_wrong
+  echo "right = $&right"
+  echo "wrong = $&wrong"
+  let mode = mode + 1
+end
+
+let margin_ps = margin*1e12
+echo "margin_ps = $&margin_ps"
+quit 0
+.endc
+
+.end
