@@ -51,14 +51,23 @@ def flat(instances):
 
 def load_cell(folder):
     """The kit's clkbuf_16, copied into the run folder, as the next stage."""
+    return kit_cells(folder, [LOAD_CELL])
+
+
+def kit_cells(folder, names):
+    """Standard cells of the kit, copied into the run folder and included."""
     if not KIT_CELLS.is_file():
         raise SimulationError(f"{KIT_CELLS} is missing")
-    match = re.search(rf"(?ms)^\.subckt {LOAD_CELL} .*?^\.ends", KIT_CELLS.read_text())
-    if not match:
-        raise SimulationError(f"{KIT_CELLS} has no {LOAD_CELL}")
-    path = Path(folder) / f"{LOAD_CELL}.spice"
-    path.write_text(match[0] + "\n")
-    return f'.include "{path}"'
+    text = KIT_CELLS.read_text()
+    lines = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        if not match:
+            raise SimulationError(f"{KIT_CELLS} has no {name}")
+        path = Path(folder) / f"{name}.spice"
+        path.write_text(match[0] + "\n")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
 
 
 def next_stage(node, supply="vddload"):

@@ -75,48 +75,91 @@ def levels_at(time, value, when, threshold):
 # Cycle counts and phase
 # ------------------------------------------------------------------------------
 
-def counts_per_period(reference, output):
-    """Output edges in each reference period [reference[i], reference[i+1])."""
+def mean_output_phase(reference, output):
+    """Mean delay of the output edges after the reference edge before them,
+    folded into one output period (circular mean), and that period."""
     reference = _times(reference, 2, "reference edges")
-    output = _times(output, 1, "output edges")
-    return np.diff(np.searchsorted(output, reference, side="left"))
+    output = _times(output, 3, "output edges")
+    inside = output[(output >= reference[0]) & (output < reference[-1])]
+    if inside.size < 2:
+        raise MeasureError("fewer than two output edges between the reference edges")
+    period = float(np.median(np.diff(output)))
+    before = reference[np.searchsorted(reference, inside, side="right") - 1]
+    angle = 2 * np.pi * (inside - before) / period
+    mean = math.atan2(float(np.mean(np.sin(angle))), float(np.mean(np.cos(angle))))
+    return (mean / (2 * np.pi)) % 1.0 * period, period
 
 
-def phase_offsets(reference, output):
-    """Delay from each reference edge to the first output edge after it."""
-    reference = _times(reference, 1, "reference edges")
-    output = _times(output, 1, "output edges")
-    index = np.searchsorted(output, reference, side="right")
+def counts_per_period(reference, output):
+    """Output edges in each reference period.
+
+    A period is counted between boundaries placed half an output period away
+    from the mean output phase, not at the reference edges themselves, so an
+    output edge that sits on a reference edge and wanders across it by a few
+    picoseconds is still counted once.
+    """
+    reference = _times(reference, 2, "reference edges")
+    output = _times(output, 3, "output edges")
+    phase, period = mean_output_phase(reference, output)
+    boundaries = reference + (phase + 0.5 * period) % period
+    if output[-1] < boundaries[-1]:
+        raise MeasureError("the output edges end before the last counting boundary")
+    return np.diff(np.searchsorted(output, boundaries, side="left"))
+
+
+def duty_cycles(time, value, level):
+    """Duty cycle of every whole cycle, rising edge to rising edge, in percent."""
+    rises = edge_times(time, value, level, "rise")
+    falls = edge_times(time, value, level, "fall")
+    if rises.size < 2 or falls.size < 1:
+        raise MeasureError("a duty cycle needs two rising edges and a falling edge between them")
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle from {start:.4e} s")
+        duties.append(100 * (inside[0] - start) / (stop - start))
+    return np.array(duties)
+
+
+def step_response(offsets, step_index, step):
+    """Realignment fraction of the first injection after a reference phase step,
+    and the integrated normalised phase error after it.
+
+    offsets are the output delays after each reference edge, taken on edges that
+    the injection has set, and step_index is the first edge that carries the
+    step. The error left after each injection is the delay before the step
+    minus the delay since, divided by the step, as the model's agreement run
+    takes it. Summed over the record, a loop that removes the fraction beta at
+    every injection gives (1 - beta) / beta less its untaken tail.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if not (1 <= step_index < offsets.size):
+        raise MeasureError("the step must fall inside the record, after its first edge")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("a phase offset is not finite")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step must be finite and not zero")
+    remaining = (offsets[step_index - 1] - offsets[step_index:]) / step
+    return 1 - float(remaining[0]), float(np.sum(remaining))
+
+
+def phase_offsets(reference, output, earliest=0.0):
+    """Delay from each reference edge to the output edge at the mean output phase.
+
+    The edge is taken within half an output period of the mean phase, so the
+    delay does not jump by a period when an edge sits on the reference edge,
+    and no earlier than earliest after the reference edge, so that it is an
+    edge that the injection at this reference edge has already set.
+    """
+    phase, period = mean_output_phase(reference, output)
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    centre = earliest + 0.5 * period + (phase - earliest - 0.5 * period) % period
+    index = np.searchsorted(output, reference + centre - 0.5 * period, side="left")
     if index[-1] >= output.size:
         raise MeasureError("the last reference edge has no output edge after it")
     return output[index] - reference
-
-
-def settled(offsets, window, tolerance):
-    """True when the last window of phase offsets moved by less than tolerance.
-
-    The mean of the last window is compared with that of the window before it,
-    and the spread within the last window must be under tolerance too.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    if window < 2 or offsets.size < 2 * window:
-        raise MeasureError(f"settling needs two windows of {window} offsets, {offsets.size} given")
-    if not np.all(np.isfinite(offsets)):
-        raise MeasureError("a phase offset is not finite")
-    last, before = offsets[-window:], offsets[-2 * window:-window]
-    drift = abs(last.mean() - before.mean())
-    spread = last.max() - last.min()
-    return bool(drift < tolerance and spread < tolerance), float(drift), float(spread)
-
-
-def first_settled(offsets, window, tolerance):
-    """Index of the first period from which the offsets stay within tolerance."""
-    offsets = np.asarray(offsets, dtype=float)
-    if offsets.size < window:
-        raise MeasureError("fewer offsets than one window")
-    final = offsets[-window:].mean()
-    outside = np.nonzero(np.abs(offsets - final) >= tolerance)[0]
-    return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
 def ones_fraction(bits):
@@ -180,41 +223,6 @@ def average_power(time, current, voltage, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
     return float(voltage * np.trapezoid(i, t) / (stop - start))
-
-
-# ------------------------------------------------------------------------------
-# Lock rule of the transistor loop
-# ------------------------------------------------------------------------------
-
-def lock_rule(counts, der1, der2, offsets, ratio, window=64, tolerance=2e-12, low=0.25, high=0.75):
-    """Lock over the last two windows of reference periods.
-
-    Every period holds exactly ratio output cycles, DER1 and DER2 are each
-    between low and high ones in each window, and the output phase against
-    the reference has settled (see settled).
-    """
-    counts = np.asarray(counts)
-    der1, der2 = np.asarray(der1), np.asarray(der2)
-    offsets = np.asarray(offsets, dtype=float)
-    span = 2 * window
-    if min(counts.size, der1.size, der2.size, offsets.size) < span:
-        raise MeasureError(f"the lock rule needs {span} periods of every record")
-    if ratio < 1:
-        raise MeasureError("the ratio must be a positive count")
-    windows = [slice(-span, -window), slice(-window, None)]
-    count_ok = bool(np.all(counts[-span:] == ratio))
-    ders_ok = all(low <= ones_fraction(bits[part]) <= high for bits in (der1, der2) for part in windows)
-    phase_ok = settled(offsets, window, tolerance)[0]
-    return count_ok and ders_ok and phase_ok
-
-
-def first_lock(counts, der1, der2, offsets, ratio, window=64, **rule):
-    """First period at whose end the lock rule holds over the two windows before it, or None."""
-    length = min(len(counts), len(der1), len(der2), len(offsets))
-    for end in range(2 * window, length + 1):
-        if lock_rule(counts[:end], der1[:end], der2[:end], offsets[:end], ratio, window, **rule):
-            return end
-    return None
 
 
 # ------------------------------------------------------------------------------

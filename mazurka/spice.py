@@ -35,10 +35,18 @@ class Setting:
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
+        # The top level is read once, when the sign-off tool has copied the
+        # cells, so that a top level edited during a long run still matches them.
+        self.top = self.folder / "ilcm.top.spice"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.top.write_text((ROOT / "circuits" / "ilcm.spice").read_text())
+        from . import fixture
+        fixture.TOP = self.top
+
     def preamble(self, top=True):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
         if top:
-            lines.append(f'.include "{ROOT / "circuits" / "ilcm.spice"}"')
+            lines.append(f'.include "{self.top}"')
         return "\n".join(lines)
 
 

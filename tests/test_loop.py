@@ -1,37 +1,113 @@
 # ==============================================================================
-# test_loop.py  preset arithmetic of the loop bench
+# test_loop.py  logic hook-up and sign checks of the transistor loop runs
 # ==============================================================================
+import re
+import types
+
 import numpy as np
 import pytest
 
-from mazurka.loop import Loop
-from mazurka.spice import SimulationError
+from mazurka import measure, transistor
+from mazurka.spice import ROOT
+
+PERIOD = 10e-9 / 7
+PRESETS = {"band": 7, "vrefc": 21, "delay_code": 3}
 
 
-def line(codes=64):
-    return 1.0 + 0.45 / 63 * np.arange(codes)
+# ------------------------------------------------------------------------------
+# Logic hook-up
+# ------------------------------------------------------------------------------
+
+def test_bringup_writes_manual_first_then_codes():
+    assert transistor.bringup_writes(PRESETS) == [(0x0, 0x4F), (0x5, 7), (0x6, 21), (0x7, 3)]
+    assert transistor.bringup_writes(dict(PRESETS, band=12))[1] == (0x5, 12)
 
 
-def test_supply_line_keeps_a_clean_table():
-    table, false_points = Loop.supply_line(line())
-    assert false_points == 0
-    assert np.allclose(table, line())
+def test_bringup_writes_refuse_an_illegal_code():
+    with pytest.raises(transistor.LoopError):
+        transistor.bringup_writes(dict(PRESETS, vrefc=64))
+    with pytest.raises(transistor.LoopError):
+        transistor.bringup_writes(dict(PRESETS, band=-1))
 
 
-def test_supply_line_replaces_latched_and_negative_points():
-    raw = line()
-    raw[5], raw[40] = 1.784, -0.988
-    table, false_points = Loop.supply_line(raw)
-    assert false_points == 2
-    assert table[5] == pytest.approx(line()[5], abs=1e-6)
-    assert table[40] == pytest.approx(line()[40], abs=1e-6)
+def test_output_vector_matches_the_wrapper():
+    text = (ROOT / "mazurka" / "loop_logic.sv").read_text()
+    width = int(re.search(r"output\s+wire\s+\[(\d+):0\]\s+out", text)[1]) + 1
+    assert width == len(transistor.OUTPUTS)
+    inputs = int(re.search(r"input\s+wire\s+\[(\d+):0\]\s+in", text)[1]) + 1
+    assert inputs == len(transistor.INPUTS)
+    order = re.search(r"assign out = \{(.*?)\};", text, re.S)[1].split(",")
+    names = [name.strip() for name in order]
+    assert names[:9] == ["lock", "cal_fail", "en", "inj_en", "gear", "preset", "osc", "sel", "div_en"]
+    assert names[-4:] == ["en1", "en2", "en3", "boot"]
 
 
-def test_supply_line_fails_on_a_broken_table():
-    raw = line()
-    raw[::2] = 1.784
-    raw[1::4] = np.nan
-    with pytest.raises(SimulationError):
-        Loop.supply_line(raw)
-    with pytest.raises(SimulationError):
-        Loop.supply_line(line()[::-1])
+def test_presets_need_the_supply_state():
+    entry = {"band": 7, "vrefc": 21, "dl_code": 3, "vc1_v": 0.9, "vc2_v": 0.8, "vc3_v": 1.3, "tau_slope_s_per_v": -2e-9,
+             "pulse_to_e0_s": 0.84e-9}
+    with pytest.raises(transistor.LoopError):
+        transistor.loop_presets({"modes": {"7": entry}})
+    found = transistor.loop_presets({"modes": {"7": dict(entry, supply_state={"vreg": 1.2})}})
+    assert found["delay_code"] == 3 and found["tau_slope_ns_per_v"] == pytest.approx(-2.0)
+    with pytest.raises(transistor.LoopError):
+        transistor.loop_presets({"modes": {}})
+
+
+# ------------------------------------------------------------------------------
+# Signs of the detectors and pumps
+# ------------------------------------------------------------------------------
+
+def synthetic_run(tau_error, der_level, vc_slope, enable=1.8, periods=6):
+    """A locked loop whose delay line is tau_error long, with flat DER and EN levels
+    and controls that move at vc_slope volts a second."""
+    sout, pulses = [], []
+    for k in range(periods):
+        e0 = 6e-9 + k * 10e-9
+        pulses.append(e0 - 0.6e-9)
+        sout += [e0 + j * PERIOD for j in range(7)]
+    sout = np.array(sout)
+    time = np.linspace(0, periods * 10e-9 + 6e-9, 4000)
+    wave = {"time": time}
+    for name in ("der1", "der2", "der3"):
+        wave[f"v({name})"] = np.full(time.size, der_level)
+    for name in ("en1", "en2", "en3"):
+        wave[f"v({name})"] = np.full(time.size, enable)
+    for name in ("vc1", "vc2", "vc3"):
+        wave[f"v(xdut.{name})"] = 0.9 + vc_slope * time
+    return types.SimpleNamespace(wave=wave, time=time, half=0.9, reference=np.array(pulses) - 0.2e-9,
+                                 pulses=np.array(pulses), sout=sout, delayed=sout + 2 * PERIOD + tau_error)
+
+
+def test_right_signs_count_no_error():
+    # delay line 40 ps short: every input positive, DER = 1, controls fall
+    result, inputs, _ = transistor.check_signs(synthetic_run(-40e-12, 1.8, -1e3))
+    assert np.all(inputs[:, :3] > 0)
+    assert result["checked"] == 3 * len(inputs) and result["checked"] > 0
+    assert result["detector_wrong"] == 0 and result["pump_wrong"] == 0
+
+
+def test_wrong_detector_and_pump_signs_are_counted_in_both_orders():
+    short = transistor.check_signs(synthetic_run(-40e-12, 0.0, -1e3))[0]
+    assert short["detector_wrong"] == short["checked"] > 0
+    assert short["pump_wrong"] == short["pump_checked"]
+    long = transistor.check_signs(synthetic_run(+40e-12, 1.8, -1e3))[0]
+    assert long["detector_wrong"] == long["checked"] > 0
+    assert long["pump_wrong"] == 0
+    rising = transistor.check_signs(synthetic_run(+40e-12, 0.0, +1e3))[0]
+    assert rising["detector_wrong"] == 0 and rising["pump_wrong"] == 0
+
+
+def test_gated_pump_must_stay_still():
+    steps = {"vc1": 90e-6, "vc2": 90e-6, "vc3": 90e-6}
+    run = synthetic_run(-40e-12, 1.8, -1e5, enable=0.0)
+    result = transistor.check_signs(run, steps=steps)[0]
+    assert result["pump_checked"] == 0 and result["idle_moved"] == result["checked"]
+    still = transistor.check_signs(synthetic_run(-40e-12, 1.8, 0.0, enable=0.0), steps=steps)[0]
+    assert still["idle_moved"] == 0
+
+
+def test_signs_fail_without_delayed_edges():
+    run = synthetic_run(-40e-12, 1.8, -1e3)
+    run.delayed = run.delayed[:2]
+    with pytest.raises(measure.MeasureError):
+        transistor.check_signs(run)

@@ -2,12 +2,15 @@
 # test_measure.py  known answers for the waveform measurements
 # ==============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mazurka import measure
 from mazurka.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def square(period, duty, stop, delay=0.0, points_per_period=200, low=0.0, high=1.8):
@@ -64,16 +67,51 @@ def test_levels_at_samples_and_bounds():
 
 def test_counts_seven_per_period():
     reference = np.arange(0, 1e-7 + 1e-12, 1e-8)
-    output = np.arange(0.3e-9, 1e-7, 1e-8 / 7)
+    output = np.arange(0.3e-9, 1.02e-7, 1e-8 / 7)
     counts = measure.counts_per_period(reference, output)
     assert list(counts) == [7] * 10
 
 
 def test_counts_catch_a_slipped_cycle():
     reference = np.arange(0, 5e-8 + 1e-12, 1e-8)
-    output = np.arange(0.3e-9, 5e-8, 1e-8 / 7)
+    output = np.arange(0.3e-9, 5.2e-8, 1e-8 / 7)
     output = np.delete(output, 10)
     assert list(measure.counts_per_period(reference, output)) == [7, 6, 7, 7, 7]
+
+
+def edges_on_the_reference(wander, period=1.429e-9, ratio=7):
+    """One output edge of each period sits wander[i] after its reference edge."""
+    reference = np.arange(len(wander) + 1) * 1e-8
+    output = [edge + offset + k * period for edge, offset in zip(reference, wander) for k in range(ratio)]
+    output += [reference[-1] + wander[-1] + k * period for k in range(2)]
+    return reference, np.array(output)
+
+
+def test_counts_hold_when_an_edge_sits_within_a_picosecond_of_the_reference():
+    reference, output = edges_on_the_reference([0.6e-12, -0.6e-12] * 5)
+    direct = np.diff(np.searchsorted(output, reference, side="left"))
+    assert 6 in direct and 8 in direct
+    assert list(measure.counts_per_period(reference, output)) == [7] * 10
+
+
+def test_counts_of_the_slow_corner_case():
+    # CLK_OUT 1337 to 1423 ps after REF_CLK in a 1429 ps ring period; one edge
+    # wanders 14 ps across the reference edge.
+    table = np.loadtxt(CASES / "loop_ss_edges.txt")
+    reference, output = table[table[:, 0] == 0, 1], table[table[:, 0] == 1, 1]
+    direct = np.diff(np.searchsorted(output, reference, side="left"))
+    assert 6 in direct
+    assert list(measure.counts_per_period(reference, output)) == [7] * (reference.size - 1)
+
+
+def test_counts_fail_on_short_or_garbled_edges():
+    reference, output = edges_on_the_reference([-20e-12] * 4)
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(reference, output[:-3])
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(reference, output[::-1])
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(reference[:1], output)
 
 
 def test_phase_offsets_sign_and_value():
@@ -84,28 +122,89 @@ def test_phase_offsets_sign_and_value():
         measure.phase_offsets(reference, output[:-2])
 
 
-def test_settling_decided_by_last_windows():
-    offsets = np.concatenate([np.linspace(100e-12, 0, 50), np.zeros(128)])
-    ok, drift, spread = measure.settled(offsets, 64, 1e-12)
-    assert ok and drift == 0 and spread == 0
-    moving = np.linspace(10e-12, 0, 128)
-    assert not measure.settled(moving, 64, 1e-12)[0]
+def test_phase_offsets_do_not_jump_across_the_reference_edge():
+    wander = np.array([3e-12, -3e-12, 2e-12, -2e-12])
+    reference, output = edges_on_the_reference(list(wander))
+    offsets = measure.phase_offsets(reference[:-1], output)
+    assert np.allclose(offsets, 1.429e-9 + wander, atol=1e-16)
+    later = measure.phase_offsets(reference[:-1], output, earliest=0.2e-9)
+    assert np.allclose(later, 1.429e-9 + wander, atol=1e-16)
+
+
+def test_phase_offsets_take_an_edge_after_the_earliest_delay():
+    reference = np.arange(0, 5e-8, 1e-8)
+    output = np.arange(0.3e-9, 5.3e-8, 1e-8 / 7)
+    assert np.allclose(measure.phase_offsets(reference, output), 0.3e-9 + 1e-8 / 7)
+    assert np.allclose(measure.phase_offsets(reference, output, earliest=0.5e-9), 0.3e-9 + 1e-8 / 7)
+    assert np.allclose(measure.phase_offsets(reference, output, earliest=-1e-9), 0.3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle and step response
+# ------------------------------------------------------------------------------
+
+def test_duty_cycle_of_a_known_square():
+    time, value = square(1.4e-9, 0.4, 10e-9, delay=0.1e-9)
+    duties = measure.duty_cycles(time, value, 0.9)
+    assert duties.size >= 5
+    assert np.allclose(duties, 40, atol=0.5)
+
+
+def test_duty_cycle_keeps_each_cycle_in_either_order():
+    for first, second in ((0.45, 0.56), (0.56, 0.45)):
+        t1, v1 = square(1.4e-9, first, 1.4e-9 * 3)
+        t2, v2 = square(1.4e-9, second, 1.4e-9 * 3)
+        time = np.concatenate([t1, t2 + t1[-1] + t1[1]])
+        duties = measure.duty_cycles(time, np.concatenate([v1, v2]), 0.9)
+        assert duties.min() == pytest.approx(45, abs=0.5)
+        assert duties.max() == pytest.approx(56, abs=0.5)
+
+
+def test_duty_cycle_fails_without_edges():
+    time = np.linspace(0, 1e-8, 100)
     with pytest.raises(MeasureError):
-        measure.settled(np.zeros(100), 64, 1e-12)
-
-
-def test_first_settled_index():
-    offsets = np.concatenate([[50e-12, 20e-12, 5e-12], np.zeros(70)])
-    assert measure.first_settled(offsets, 64, 1e-12) == 3
-    assert measure.first_settled(offsets[::-1][:64], 32, 1e-12) == 0
-
-
-def test_ones_fraction():
-    assert measure.ones_fraction([1, 0, 1, 1]) == 0.75
+        measure.duty_cycles(time, np.full(100, 1.8), 0.9)
+    time, value = square(1.4e-9, 0.5, 10e-9)
+    value[40] = np.nan
     with pytest.raises(MeasureError):
-        measure.ones_fraction([])
+        measure.duty_cycles(time, value, 0.9)
     with pytest.raises(MeasureError):
-        measure.ones_fraction([0, 2])
+        measure.duty_cycles(time[::-1], value, 0.9)
+
+
+def realigned(beta, step=100e-12, periods=11, step_index=4, offset=0.7e-9):
+    """Delays of a loop that removes beta of every error."""
+    offsets = np.full(periods, offset)
+    for k in range(step_index, periods):
+        offsets[k] -= step * (1 - beta) ** (k - step_index + 1)
+    return offsets
+
+
+def test_step_response_of_a_sign_loop_is_its_realignment_series():
+    for beta in (0.3, 0.5, 0.8):
+        expected = sum((1 - beta) ** k for k in range(1, 8))
+        found = measure.step_response(realigned(beta), 4, 100e-12)
+        assert found[0] == pytest.approx(beta, rel=1e-9)
+        assert found[1] == pytest.approx(expected, rel=1e-9)
+    assert measure.step_response(realigned(0.5, step=-100e-12), 4, -100e-12)[1] == pytest.approx(0.9921875)
+    assert measure.step_response(realigned(0.5), 4, -100e-12)[1] < 0
+
+
+def test_step_response_reads_a_slower_loop_as_a_larger_error():
+    fast = measure.step_response(realigned(0.6), 4, 100e-12)
+    slow = measure.step_response(realigned(0.3), 4, 100e-12)
+    assert slow[1] > 2 * fast[1]
+
+
+def test_step_response_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.step_response(realigned(0.5), 0, 100e-12)
+    with pytest.raises(MeasureError):
+        measure.step_response(realigned(0.5), 4, 0.0)
+    broken = realigned(0.5)
+    broken[6] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_response(broken, 4, 100e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -171,48 +270,6 @@ def test_power_window_checks():
         measure.average_power(time, np.ones(11), 1.8, 5e-8, 5e-8)
     with pytest.raises(MeasureError):
         measure.average_power(time, np.ones(11), 1.8, 0, 2e-7)
-
-
-# ------------------------------------------------------------------------------
-# Lock rule
-# ------------------------------------------------------------------------------
-
-def locked_record(periods=250):
-    counts = np.full(periods, 7)
-    der1 = np.tile([0, 1], periods // 2)
-    der2 = np.tile([1, 1, 0, 0], periods // 4 + 1)[:periods]
-    offsets = np.concatenate([np.linspace(100e-12, 0, 20), np.zeros(periods - 20)]) + 0.35e-9
-    return counts, der1, der2, offsets
-
-
-def test_lock_rule_holds_on_a_locked_record():
-    assert measure.lock_rule(*locked_record(), ratio=7)
-
-
-def test_lock_rule_fails_on_slip_wrong_ratio_or_one_sided_der():
-    counts, der1, der2, offsets = locked_record()
-    slipped = counts.copy()
-    slipped[-3] = 6
-    assert not measure.lock_rule(slipped, der1, der2, offsets, ratio=7)
-    assert not measure.lock_rule(counts, der1, der2, offsets, ratio=5)
-    one_sided = der2.copy()
-    one_sided[-64:] = 1
-    assert not measure.lock_rule(counts, der1, one_sided, offsets, ratio=7)
-    drifting = offsets + np.linspace(0, 20e-12, offsets.size)
-    assert not measure.lock_rule(counts, der1, der2, drifting, ratio=7)
-
-
-def test_first_lock_finds_the_settling_period():
-    counts, der1, der2, offsets = locked_record()
-    counts[:40] = 6
-    assert measure.first_lock(counts, der1, der2, offsets, 7) == 40 + 128
-    assert measure.first_lock(np.full(250, 6), der1, der2, offsets, 7) is None
-
-
-def test_lock_rule_needs_two_windows():
-    counts, der1, der2, offsets = locked_record(100)
-    with pytest.raises(MeasureError):
-        measure.lock_rule(counts, der1, der2, offsets, ratio=7)
 
 
 # ------------------------------------------------------------------------------
