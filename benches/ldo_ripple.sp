@@ -36,9 +36,9 @@ RPULB   PSB    PULSEB 200
 * ------------------------------------------------------------------------------
 * Copy A: ring load with injection
 * ------------------------------------------------------------------------------
-XBIASA  VDDA 0 VDDA IBA PRE1A PRE2A PRE3A                     bias
-XDACA   VDDA 0 0 0 0 0 0 VDDA VREFCA                          vrefdac
-XLDOA   VDDA 0 VDDA VREFCA PRE1A PRE1A VREGA                  ldo
+XBIASA  VDDA 0 VDDA IBA PRE1A PRE2A PRE3A VREFA               bias
+XDACA   VDDA 0 0 0 0 0 0 VDDA VREFCA VREFA                    vrefdac
+XLDOA   VDDA 0 VDDA VREFCA PRE1A PRE1A VREGA VREFA            ldo
 XRINGA  VREGA VDDA 0 PULSEA VDDA PRE3A A1 A2 A3 A4 A5         ring
 XBANKA  0 A1 A2 A3 A4 A5 0 0 0 VDDA                           bandbank
 CLA     A5 0 10f   $ level shifter input and tap route
@@ -46,9 +46,9 @@ CLA     A5 0 10f   $ level shifter input and tap route
 * ------------------------------------------------------------------------------
 * Copy B: as copy A, with the VDD disturbance
 * ------------------------------------------------------------------------------
-XBIASB  VDDB 0 VDDB IBB PRE1B PRE2B PRE3B                     bias
-XDACB   VDDB 0 0 0 0 0 0 VDDB VREFCB                          vrefdac
-XLDOB   VDDB 0 VDDB VREFCB PRE1B PRE1B VREGB                  ldo
+XBIASB  VDDB 0 VDDB IBB PRE1B PRE2B PRE3B VREFB               bias
+XDACB   VDDB 0 0 0 0 0 0 VDDB VREFCB VREFB                    vrefdac
+XLDOB   VDDB 0 VDDB VREFCB PRE1B PRE1B VREGB VREFB            ldo
 XRINGB  VREGB VDDB 0 PULSEB VDDB PRE3B B1 B2 B3 B4 B5         ring
 XBANKB  0 B1 B2 B3 B4 B5 0 0 0 VDDB                           bandbank
 CLB     B5 0 10f   $ level shifter input and tap route

@@ -4,6 +4,7 @@ vcdl delay range at 700 MHz, every code at both ends of VC2
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/bias.spice
 .include circuits/vcdl.spice
 
 .param vdd  = 1.8
@@ -19,7 +20,9 @@ vcdl delay range at 700 MHz, every code at both ends of VC2
 * ------------------------------------------------------------------------------
 * Supplies, controls and SOUT-like drive
 * ------------------------------------------------------------------------------
+* The bias block has its own source, so i(VDD) is the line and its rail.
 VDD   vdd  0  {vdd}
+VBIAS vddb 0  {vdd}
 VC2   vc2  0  {vc}
 VK0   k0   0  {vdd*(code-2*floor(code/2))}
 VK1   k1   0  {vdd*(floor(code/2)-2*floor(code/4))}
@@ -30,9 +33,10 @@ VCK   ck   0  pulse(0 {vdd} 1n 60p 60p 654.3p 1428.6p)
 RCK   ck   in 200
 
 * ------------------------------------------------------------------------------
-* Line under test, loaded by the BBPD D input, DIV16 CK1 and route
+* Line under test on its reference, loaded by the BBPD D input, DIV16 CK1 and route
 * ------------------------------------------------------------------------------
-XDUT  vdd 0 in vc2 k0 k1 k2 osc out vcdl
+XBIAS vddb 0 vddb ib pre1 pre2 pre3 vref bias
+XDUT  vdd 0 in vc2 k0 k1 k2 osc out vref vcdl
 CL    out 0 10f
 
 .control
@@ -46,30 +50,38 @@ let powermax = 0
 let dmid     = -1
 let powermid = -1
 
-* The fourth and fifth rising edges are both measured. They must agree within
-* 30 ps, which shows the line has settled and no pulse was swallowed, so the
+* The line's rail starts from its operating point with the line still, so the
+* first 30 ns are left for it to take up the line's current. Edges 24 and 25
+* must agree within 30 ps, which shows the line has settled. The first edge
+* must lie within 400 ps of them, so no pulse was swallowed or added and the
 * input and output edges pair up.
 foreach k 0 1 2 3 4 5 6 7
   foreach v 0.4 1.4
     alterparam code=$k
     alterparam vc=$v
     reset
-    tran 14p 13n
+    tran 14p 42n
     let half = v(vdd)[0]/2
+    let d1 = -1
     let d4 = -1
     let d5 = -1
     let th = -1
     let iavg = 1
-    meas tran d4 trig v(in) val=$&half rise=4 targ v(out) val=$&half rise=4
-    meas tran d5 trig v(in) val=$&half rise=5 targ v(out) val=$&half rise=5
-    meas tran th trig v(out) val=$&half rise=4 targ v(out) val=$&half fall=4
-    meas tran iavg avg i(VDD) from=6n to=11.7143n
-    if d4 < 0 | d5 < 0 | th < 0 | iavg > 0
+    meas tran d1 trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+    meas tran d4 trig v(in) val=$&half rise=24 targ v(out) val=$&half rise=24
+    meas tran d5 trig v(in) val=$&half rise=25 targ v(out) val=$&half rise=25
+    meas tran th trig v(out) val=$&half rise=24 targ v(out) val=$&half fall=24
+    meas tran iavg avg i(VDD) from=30n to=35.7143n
+    if d1 < 0 | d4 < 0 | d5 < 0 | th < 0 | iavg > 0
       echo error: a measure failed at code $k, VC2 $v
       quit 1
     end
     if abs(d5 - d4) > 30p
-      echo error: edges four and five differ at code $k, VC2 $v
+      echo error: edges 24 and 25 differ at code $k, VC2 $v
+      quit 1
+    end
+    if abs(d5 - d1) > 400p
+      echo error: input and output edges do not pair at code $k, VC2 $v
       quit 1
     end
     let duty  = th/1428.6p*100
@@ -135,21 +147,21 @@ alterparam code=3
 alterparam vc=0.9
 alterparam osc=0
 reset
-tran 14p 11.5n
+tran 14p 42n
 let half = v(vdd)[0]/2
 let dmid = -1
 let imid = 1
-meas tran dmid trig v(in) val=$&half rise=4 targ v(out) val=$&half rise=4
-meas tran imid avg i(VDD) from=4.5714n to=10.2857n
+meas tran dmid trig v(in) val=$&half rise=24 targ v(out) val=$&half rise=24
+meas tran imid avg i(VDD) from=30n to=35.7143n
 let const.dmid = dmid
 let const.powermid = -imid*2*half*1e6
 
 alterparam osc=1
 reset
-tran 14p 24n
+tran 14p 60n
 let half = v(vdd)[0]/2
 let period = -1
-meas tran period trig v(out) val=$&half rise=2 targ v(out) val=$&half rise=3
+meas tran period trig v(out) val=$&half rise=8 targ v(out) val=$&half rise=9
 if const.dmid < 0 | period < 0 | const.powermid < 0
   echo error: a loop-back measure failed
   quit 1

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ldo.spice  ring supply regulator with fine VC1 summing
 * ==============================================================================
-.subckt ldo VDD VSS EN VREFC VC1 PRE1 VREG
+.subckt ldo VDD VSS EN VREFC VC1 PRE1 VREG VREF
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -16,7 +16,7 @@ XEG  GATE EN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * Bias
 * ------------------------------------------------------------------------------
 
-XRB  VDD  NR   VSS sky130_fd_pr__res_xhigh_po w=0.5 l=170                                           $ 1.5 uA unit
+XRB  VREF NR   VSS sky130_fd_pr__res_high_po w=0.35 l=537                                            $ 1.5 uA unit from VREF, so no tail follows VDD
 XES  NR   EN   NB   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB  NB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58   $ wide: sinks saturate near 0.1 V
 
@@ -50,8 +50,8 @@ XC2  SC   SD       sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                     
 * OTA load
 * ------------------------------------------------------------------------------
 
-XP1  MIR  MIR  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ lvt: mirror node stays above the pairs
-XP2  GATE MIR  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP1  MIR  MIR  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58     $ lvt: mirror node stays above the pairs
+XP2  GATE MIR  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ------------------------------------------------------------------------------
 * Adaptive gate load
@@ -70,6 +70,8 @@ XCX  X    GATE     sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                     
 
 XPS  VREG GATE VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ lvt: 0.5 mA at 0.26 V dropout
 XCO  VREG VSS      sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                           $ 20 pF
+XCD  VSS  VREG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=40        $ 130 pF MOS under and beside the MIM
+XCGV GATE VDD      sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                             $ 1 pF, gate follows VDD at 100 MHz
 CwG  GATE VSS 10f   $ est. wire
 CwR  VREG VSS 20f   $ est. wire
 

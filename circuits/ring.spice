@@ -75,10 +75,11 @@ XNR  NREF   NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 
 XRV1 VDD    VREF   VSS        sky130_fd_pr__res_xhigh_po  w=0.35 l=60                                          $ about 440 kohm, 2 uA
 XRV2 VREF   VSS    VSS        sky130_fd_pr__res_xhigh_po  w=0.35 l=60                                          $ equal half
 
-* VC3 against VREF
+* VC3 against VREF. VC3 drives the B side, so delta rises with VC3. ACC3
+* lowers VC3 on DER3 = 1, and the slope loop then has negative feedback.
 XNT  TAIL   NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 5 uA tail
-XDA  BPA    VC3    TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ weak pair, steers over about 0.4 V
-XDB  BPB    VREF   TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ as XDA
+XDA  BPA    VREF   TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ weak pair, steers over about 0.4 V
+XDB  BPB    VC3    TAIL  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ as XDA
 XLA  BPA    BPA    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ diode load, long l for matching
 XLB  BPB    BPB    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=1    ad=0.15 as=0.15 pd=1.58  ps=1.58   $ as XLA
 

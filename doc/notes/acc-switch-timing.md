@@ -5,3 +5,5 @@ The first pump moved 0.78 to 1.07 fC per 300 ps pulse at tt instead of 0.89 fC (
 Weak cross-coupled keepers on the select pairs slowed the departing edges to about 100 ps and were removed. That was not enough.
 
 Open fix: drive each switch pair from reduced gate levels (a local rail near 0.95 V for the NMOS pair and near VDD minus 1.2 V for the PMOS pair, both from replica diodes), so the switches stay saturated over the whole VC range. The steering node then no longer depends on VC or VD, and both departing thresholds sit at the same point of their falling or rising edges.
+
+This fix was tried in three forms, recorded in the notes acc: reduced gate swing left the off switches conducting, acc: make-before-break drivers and replica rails on both pairs, and acc: replica-level drive on the down pair alone. None is kept yet.
