@@ -54,7 +54,7 @@ FIELDS = {
     "gear_override": Field("gear_override", "ctrl",        0x0, 4, 2, 0,   "rw",  ((0, 2),),   1,  ""),
     "manual":        Field("manual",        "ctrl",        0x0, 6, 1, 0,   "rw",  ((0, 1),),   1,  ""),
     "mode":          Field("mode",          "mode",        0x1, 0, 3, 7,   "rw",  ((5, 7),),   1,  ""),
-    "m2":            Field("m2",            "m2",          0x2, 0, 8, 64,  "rw",  ((1, 255),), 1,  "periods"),
+    "m2":            Field("m2",            "m2",          0x2, 0, 8, 128, "rw",  ((1, 255),), 1,  "periods"),
     "m3":            Field("m3",            "m3",          0x3, 0, 8, 32,  "rw",  ((1, 255),), 8,  "periods"),
     "der2_window":   Field("der2_window",   "der2_window", 0x4, 0, 8, 100, "rw",  ((1, 255),), 64, "ACC2 updates"),
     "man_band":      Field("man_band",      "man_band",    0x5, 0, 4, 8,   "rw",  ((0, 15),),  1,  ""),

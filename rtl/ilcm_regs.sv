@@ -101,7 +101,7 @@ module ilcm_regs (
             gear_override <= 2'd0;
             manual        <= 1'd0;
             mode          <= 3'd7;
-            m2            <= 8'd64;
+            m2            <= 8'd128;
             m3            <= 8'd32;
             der2_window   <= 8'd100;
             man_band      <= 4'd8;

@@ -61,7 +61,7 @@ def test_generated_files_say_so():
 
 
 def test_reset_values_in_periods():
-    assert registers.scaled_reset("m2") == 64
+    assert registers.scaled_reset("m2") == 128
     assert registers.scaled_reset("m3") == 256
     assert registers.reset("mode") == 7
     assert registers.scaled_reset("der2_window") == 6400

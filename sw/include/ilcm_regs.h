@@ -70,7 +70,7 @@
 /* -------------------------------------------------------------------------- */
 #define ILCM_M2_M2_SHIFT 0u
 #define ILCM_M2_M2_MASK  0xFFu
-#define ILCM_M2_M2_RESET 64u
+#define ILCM_M2_M2_RESET 128u
 #define ILCM_M2_M2_MIN   1u
 #define ILCM_M2_M2_MAX   255u
 
