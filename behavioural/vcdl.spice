@@ -4,7 +4,7 @@
 * Sixteen starved stages whose current falls with the coarse code and rises
 * with VC2, as in the transistor line.
 
-.subckt vcdl VDD VSS IN VC2 K0 K1 K2 OSC OUT
+.subckt vcdl VDD VSS IN VC2 K0 K1 K2 OSC OUT VREF
 .param cstage=20f
 BSEL s0 VSS V = (v(OSC,VSS)>0.9) ? v(VDD,VSS) - v(OUT,VSS) : v(IN,VSS)
 XD1 s0 s1 VDD VSS VC2 K0 K1 K2 bhv_stage cstage={cstage}

@@ -13,7 +13,7 @@ acc charge per pulse
 * Supply and bias
 * ------------------------------------------------------------------------------
 VDD   vdd   0     {vdd}
-XBIAS vdd   0     vdd   ib    pre1  pre2  pre3  bias
+XBIAS vdd   0     vdd   ib    pre1  pre2  pre3  vref  bias
 
 * ------------------------------------------------------------------------------
 * Drive through 200 ohm, 50 ps edges
@@ -56,12 +56,20 @@ ICAL3 0     vc3   pwl(0 0 40n 0 40.05n 2u 50n 2u 50.05n 0)
 * ------------------------------------------------------------------------------
 * Pumps at low, middle and high VC, each loaded by a follower input gate
 * ------------------------------------------------------------------------------
-XACC1 vdd   0     der   p     gear  preset vpre1 ib   vc1   acc
-XACC2 vdd   0     der   p     gear  preset vpre2 ib   vc2   acc
-XACC3 vdd   0     der   p     gear  preset vpre3 ib   vc3   acc
+XACC1 vdd   0     der   p     gear  preset vpre1 ib   vc1   acc ratio={acc1_ratio} side={acc1_side}
+XACC2 vdd   0     der   p     gear  preset vpre2 ib   vc2   acc ratio={acc2_ratio} side={acc2_side}
+XACC3 vdd   0     der   p     gear  preset vpre3 ib   vc3   acc ratio={acc3_ratio} side={acc3_side}
 XLD1  0     vc1   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2  0     vc2   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD3  0     vc3   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Idle copies of ACC2 and ACC3 with VC held, for leakage at 125 C
+* ------------------------------------------------------------------------------
+XLK2  vdd   0     0     0     0     0     vpre2 ib   vlk2  acc ratio={acc2_ratio} side={acc2_side}
+XLK3  vdd   0     0     0     0     0     vpre3 ib   vlk3  acc ratio={acc3_ratio} side={acc3_side}
+VLK2  vlk2  0     0.9
+VLK3  vlk3  0     1.3
 
 .control
 set noaskquit
@@ -131,6 +139,15 @@ foreach node vc1 vc2 vc3
         let step_down_fc_mid = qdn
         let c_int_pf         = cap * 1e12
       end
+      if level = 1
+        let step_acc1_fc = (qup + qdn) / 2
+      end
+      if level = 2
+        let step_acc2_fc = min(qup, qdn)
+      end
+      if level = 3
+        let step_acc3_fc = min(qup, qdn)
+      end
     end
     let mismatch = max(mismatch, 200 * abs(qup - qdn) / (qup + qdn))
     let residual = max(residual, 100 * abs(2 * qup - qupw) / qup)
@@ -142,6 +159,35 @@ foreach node vc1 vc2 vc3
   let ratiomax = max(ratiomax, max(gearmean[2] / gearmean[0], gearmean[3] / gearmean[1]))
   let level = level + 1
 end
+
+* ------------------------------------------------------------------------------
+* Leakage at 125 C over the VC range, per update interval
+* ------------------------------------------------------------------------------
+
+* M2 = 128 and M3 = 256 reference periods of 10 ns between ACC2 and ACC3 pulses
+option temp=125
+setplot const
+let leak2 = 0
+let leak3 = 0
+setplot tran1
+foreach level 0.5 0.9 1.3
+  alter vlk2 dc = $level
+  alter vlk3 dc = $level
+  op
+  let lk2 = abs(i(vlk2))
+  let lk3 = abs(i(vlk3))
+  if lk2 > const.leak2
+    let const.leak2 = lk2
+  end
+  if lk3 > const.leak3
+    let const.leak3 = lk3
+  end
+end
+setplot tran1
+let leak_pct_m2  = const.leak2 * 128 * 10e-9 / (step_acc2_fc * 1e-15) * 100
+let leak_pct_m3  = const.leak3 * 256 * 10e-9 / (step_acc3_fc * 1e-15) * 100
+let leak_acc2_fa = const.leak2 * 1e15
+let leak_acc3_fa = const.leak3 * 1e15
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -158,6 +204,8 @@ if failed = 0
   print step_up_fc_min step_up_fc_max step_down_fc_min step_down_fc_max
   print step_up_fc_mid step_down_fc_mid gear_ratio_min gear_ratio_max
   print updown_mismatch_pct residual_pct c_int_pf
+  print step_acc1_fc step_acc2_fc step_acc3_fc
+  print leak_acc2_fa leak_acc3_fa leak_pct_m2 leak_pct_m3
 else
   echo "acc: $&failed measures failed, no figures"
 end

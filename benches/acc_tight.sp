@@ -7,13 +7,13 @@ acc charge per pulse, tolerances ten times tighter
 .include circuits/bias.spice
 .include circuits/acc.spice
 
-.options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+.options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-8 chgtol=1e-18 itl4=200
 
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
 VDD   vdd   0     {vdd}
-XBIAS vdd   0     vdd   ib    pre1  pre2  pre3  bias
+XBIAS vdd   0     vdd   ib    pre1  pre2  pre3  vref  bias
 
 * ------------------------------------------------------------------------------
 * Drive through 200 ohm, 50 ps edges
@@ -56,9 +56,9 @@ ICAL3 0     vc3   pwl(0 0 40n 0 40.05n 2u 50n 2u 50.05n 0)
 * ------------------------------------------------------------------------------
 * Pumps at low, middle and high VC, each loaded by a follower input gate
 * ------------------------------------------------------------------------------
-XACC1 vdd   0     der   p     gear  preset vpre1 ib   vc1   acc
-XACC2 vdd   0     der   p     gear  preset vpre2 ib   vc2   acc
-XACC3 vdd   0     der   p     gear  preset vpre3 ib   vc3   acc
+XACC1 vdd   0     der   p     gear  preset vpre1 ib   vc1   acc ratio={acc1_ratio} side={acc1_side}
+XACC2 vdd   0     der   p     gear  preset vpre2 ib   vc2   acc ratio={acc2_ratio} side={acc2_side}
+XACC3 vdd   0     der   p     gear  preset vpre3 ib   vc3   acc ratio={acc3_ratio} side={acc3_side}
 XLD1  0     vc1   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2  0     vc2   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD3  0     vc3   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -131,6 +131,15 @@ foreach node vc1 vc2 vc3
         let step_down_fc_mid = qdn
         let c_int_pf         = cap * 1e12
       end
+      if level = 1
+        let step_acc1_fc = (qup + qdn) / 2
+      end
+      if level = 2
+        let step_acc2_fc = min(qup, qdn)
+      end
+      if level = 3
+        let step_acc3_fc = min(qup, qdn)
+      end
     end
     let mismatch = max(mismatch, 200 * abs(qup - qdn) / (qup + qdn))
     let residual = max(residual, 100 * abs(2 * qup - qupw) / qup)
@@ -158,6 +167,7 @@ if failed = 0
   print step_up_fc_min step_up_fc_max step_down_fc_min step_down_fc_max
   print step_up_fc_mid step_down_fc_mid gear_ratio_min gear_ratio_max
   print updown_mismatch_pct residual_pct c_int_pf
+  print step_acc1_fc step_acc2_fc step_acc3_fc
 else
   echo "acc: $&failed measures failed, no figures"
 end

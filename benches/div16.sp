@@ -46,7 +46,6 @@ foreach case 0 1 2 3
     alterparam f1=300e6
     alterparam sel=0
     alterparam off=60n
-    let tin  = 1n
     let stop = 110n
   end
   if $case = 1
@@ -54,34 +53,43 @@ foreach case 0 1 2 3
     alterparam f0=1e9
     alterparam f1=300e6
     alterparam sel=1
-    let tin  = 1/300e6
     let stop = 130n
   end
   if $case = 2
     alterparam f0=300e6
     alterparam f1=1e9
     alterparam sel=0
-    let tin  = 1/300e6
     let stop = 130n
   end
   if $case = 3
     alterparam f0=300e6
     alterparam f1=1e9
     alterparam sel=1
-    let tin  = 1n
     let stop = 50n
   end
-  let const.tin = tin
   reset
   tran 10p $&stop
   let half = v(vdd)[0]/2
-  let tq = -1
-  meas tran tq trig v(q) val=$&half rise=2 targ v(q) val=$&half rise=3
-  if tq < 0
+  let tq2 = -1
+  let tq3 = -1
+  meas tran tq2 when v(q)=$&half rise=2
+  meas tran tq3 when v(q)=$&half rise=3
+  if tq2 < 0 | tq3 < 0
     echo error: no divided output in case $case
     quit 1
   end
-  let const.ratio[$case] = tq/const.tin
+
+  * input edges counted over one output period, so the ratio is a whole number
+  if $case = 0 | $case = 2
+    let clock = v(ck0)
+  else
+    let clock = v(ck1)
+  end
+  let high   = clock gt half
+  let points = length(high)
+  let inside = (time gt tq2) * (time le tq3)
+  let rising = high[1,points-1] * (1 - high[0,points-2]) * inside[1,points-1]
+  let const.ratio[$case] = floor(mean(rising) * length(rising) + 0.5)
 
   * hold: Q must stay put for 40 ns after EN falls with the clock running
   if $case = 0

@@ -1,24 +1,37 @@
 * ==============================================================================
-* acc.spice  current-steering charge pump on a 10 pF MIM capacitor
+* acc.spice  current-steering charge pump on a MIM capacitor
 * ==============================================================================
-.subckt acc VDD VSS DER P GEAR PRESET VPRE IB VC
+
+* ------------------------------------------------------------------------------
+* Step of each top-level pump
+* ------------------------------------------------------------------------------
+.param acc1_ratio = 3    acc1_side = 148     $ frequency loop, VC1, 44 pF for about 20 uV a step
+.param acc2_ratio = 3    acc2_side = 70.6    $ phase-offset loop, VC2
+.param acc3_ratio = 3    acc3_side = 70.6    $ slope loop, VC3
+
+.subckt acc VDD VSS DER P GEAR PRESET VPRE IB VC ratio=3 side=70.6
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCI  VC    VSS             sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6                                $ 10.0 pF at nominal density
+XCI  VC    VSS             sky130_fd_pr__cap_mim_m3_1 w={side} l={side}                            $ 10.0 pF at side 70.6
 
 * ------------------------------------------------------------------------------
 * Pump currents
 * ------------------------------------------------------------------------------
 XB0  PB    IB    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ 1 uA copy of IB
 XB1  PB    PB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1   $ low overdrive, headroom at VC 1.4 V
-XU1  SRCU  PB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3   $ 3 uA up
-XU8  SRCUG PB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=21  $ 21 uA added in gear
-XUG  SRCU  GEARB SRCUG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ gear path, 21 uA at a small drop
-XD1  SNKD  IB    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 3 uA down
-XD8  SNKDG IB    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=21  $ 21 uA added in gear
-XDG  SNKD  GEAR  SNKDG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ gear path, 21 uA at a small drop
+XU1  SRCU  PB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={ratio}         $ ratio x 1 uA up
+XU8  SRCUG PB    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={7*ratio}       $ seven more in gear
+
+* The gear sources run all the time, into VD while GEAR is low, so a gear
+* change starts no source and leaves VD where the follower holds it.
+XUG  SRCU  GEARB SRCUG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ gear path, small drop
+XUGD VD    GEAR  SRCUG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ gear current into VD while GEAR is low
+XD1  SNKD  IB    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ratio}         $ ratio x 1 uA down
+XD8  SNKDG IB    VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={7*ratio}       $ seven more in gear
+XDG  SNKD  GEAR  SNKDG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ gear path, small drop
+XDGD VD    GEARB SNKDG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ gear current into VD while GEAR is low
 
 * ------------------------------------------------------------------------------
 * Steering switches
@@ -78,3 +91,4 @@ XL22 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XP1  VC    PRESET  VPRE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ L 0.5 keeps off-state leakage low at 125 C
 XP2  VC    PRESETB VPRE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ L 0.5 keeps off-state leakage low at 125 C
 .ends acc
+

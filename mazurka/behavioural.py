@@ -25,7 +25,7 @@ CORNERS = {
 }
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 BLOCKS = ["bias", "refbuf", "pulsegen", "ring", "bandbank", "vrefdac", "ldo", "lvlshift",
-          "vcdl", "bbpd", "edgesel", "dff", "accpulse", "acc", "div16", "outbuf"]
+          "vcdl", "bbpd", "edgesel", "dff", "accpulse", "acc", "div16", "outbuf", "polsense"]
 
 
 def corner_header(corner):
