@@ -8,7 +8,7 @@ SIGNOFF     ?= signoff
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 
-.PHONY: setup loop loop-negative behavioural unit test signoff pending clean
+.PHONY: setup loop loop-negative behavioural model logic regs measurements plots unit test signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -26,6 +26,27 @@ loop: | build
 # -100 ps reference step instead of +100 ps, every block on transistors; its result is kept in the README
 loop-negative: | build
 	$(PYTHON) -m mazurka.behavioural --corner $(CORNER) --folder build/loop-negative --step=-100e-12 all | tee build/loop-negative-$(CORNER).txt
+
+# ------------------------------------------------------------------------------
+# Model, logic and register views
+# ------------------------------------------------------------------------------
+model: | build
+	$(SIGNOFF) sim signoff/ilcm.toml model --corner $(CORNER) | tee build/model-$(CORNER).txt
+
+logic:
+	$(PYTHON) -m rtl.bench
+
+regs:
+	$(PYTHON) -m regs.generate
+
+# tt parameter set of the logic bench and the model tests, from a model bench run at tt
+measurements: | build
+	$(SIGNOFF) sim signoff/ilcm.toml model --corner tt | tee build/model-tt.txt
+	$(PYTHON) -m mazurka.bench export build/signoff/ilcm.sim.model/spec/model/tt/measurements.json tests/cases/measurements_tt.json --corner tt
+
+plots:
+	$(PYTHON) -m mazurka.plot_bands build/signoff/ilcm doc/plots/tuning_curves.png
+	$(PYTHON) -m model.plot_noise build/signoff/ilcm/spec/model/ss/measurements.json doc/plots/phase_noise.png
 
 # Same loop with the behavioural blocks, for bring-up
 behavioural:

@@ -37,34 +37,38 @@ signoff/pending.
      - serious
      - Detector equations of section 1 of the architecture in the model, dV1
        sized with N-2, dV2 and dV3 sized on the coupled loops.
-     - Not built yet (model known-answer test and ratio rows).
+     - Model known-answer test (N = 7, dT = -1 ps gives x1 = +5 ps,
+       x2 = x3 = -2 ps) in tests/test_model_plant.py, and the model rows
+       bandwidth, offset_decade and slope_decades per mode.
    * - DR-3
      - A linearised detector model disagrees with the noiseless transistor
        loop by 45 to 115 percent on a 100 ps step.
      - serious
      - Sign detector for the agreement run, erf law for lock time, linear gain
        for bandwidth and jitter.
-     - Not built yet (model unit test and the agreement row).
+     - Model unit test ((1 - beta)/beta within 2 % with the steps off) and
+       the agreement row of the loop bench.
    * - DR-4
      - The delay line can start outside the detector's capture range and lock
        at T or 3T.
      - serious
      - 3-bit coarse trim counted through DIV16, injection only after DER2 is
        balanced, attempt timer restarted at each band search.
-     - Bench loop finds the coarse code on transistors at its corner. Logic
-       cases not built yet.
+     - Logic bench cases line_2p6t, mode_7_to_5, loss_of_lock and
+       trim_off_500, and the lock_time row of the model bench.
    * - DR-5
      - Band search and the FLL fail at the ends of the range (ff, mode 5).
      - serious
      - Reach test at end codes, FLL as successive approximation of VREFC,
        search ending on the nearer of the last two codes.
-     - Not built yet (logic bench case, model lock time at ff).
+     - Logic bench cases ff_bands_500 and no_band, the lock_time row at ff,
+       and the bands_order row.
    * - DR-6
      - A standard PMOS ring is at threshold at the bottom of the VREG window.
      - serious
      - pfet_01v8_lvt at L 0.35 um in the ring.
-     - circuits/ring.spice. Bench injection reports K_T at 700 MHz; the
-       bands bench is not built yet.
+     - circuits/ring.spice. Bench bands reports K_T at three VREG points per
+       band at every corner.
    * - DR-7
      - Detector output and sample strobes race on the same SOUT edge, so the
        samplers store the previous edge's decision near lock.
@@ -80,8 +84,8 @@ signoff/pending.
        VC2 and VC3 from transistor balance runs at the corner.
      - Bench loop prints the lock period, DER ones-fractions, VC changes and
        CPU time. The whole transistor loop costs hours for 250 periods, so the
-       bench uses the two-run method: ten periods on transistors and a
-       250-period behavioural settling run fitted to them.
+       bench uses the two-run method: ten periods on transistors and the
+       model's settling run with parameters from the block measurements.
    * - DR-9
      - A 2 mV VREG ripple budget gives a -43 dBc sideband.
      - moderate
@@ -103,7 +107,7 @@ signoff/pending.
      - serious
      - After each VREFC step, ACC1 runs in the acquisition gear until DER1
        changes sign, and the one-sided count restarts only then.
-     - Not built yet (logic, with a temperature-drift case in its bench).
+     - Retune state of the sequencer and the drift case of the logic bench.
    * - DR-12
      - Shorting N1 to N2 gives two stable lock points half a ring period
        apart (confirmed on the transistor ring). About half of the starts
@@ -113,8 +117,9 @@ signoff/pending.
      - After injection is enabled, SOUT's polarity is sampled at a delayed
        PULSE, and injection is released and retried when it is wrong, before
        LOCK.
-     - Not built yet (logic and polarity sampler). A transistor run started
-       in the opposite phase is listed as open.
+     - Polarity sampler (rows polarity_right, polarity_wrong and
+       polarity_margin in every mode) and the logic bench case inverted. A
+       transistor loop run started in the opposite phase is listed as open.
    * - DR-13
      - Pump leakage is limited per reference period, but ACC2 and ACC3
        update once every M periods, so leakage of 0.1 step a period becomes
@@ -123,8 +128,8 @@ signoff/pending.
      - Leakage at 125 degrees C must stay below 10 percent of a step per
        update interval (M2 or M3 periods), including the fast process, and
        the model takes the measured leakage.
-     - Bench acc reports leakage. The M2 and M3 limit and the model term are
-       not built yet.
+     - Rows acc_leak_m2 and acc_leak_m3 at every corner, and the plant's
+       leakage over each update interval.
    * - DR-14
      - The phase-margin model omits the detector's initial wrong-sign
        response after a period change, a right-half-plane zero that takes
@@ -132,7 +137,8 @@ signoff/pending.
      - serious
      - The phase error is a model state with r = -beta e, DER1 computed from
        2 dT + r + delta - u, and bandwidth and margin taken from that loop.
-     - Not built yet (model).
+     - Model unit test (the first DER1 after a period change has the wrong
+       sign) and the phase_margin row.
    * - DR-15
      - DER1 to DER3 are clocked by SOUT but enter reference-clocked logic
        without synchronisers, so a metastable DER2 can reach several
@@ -140,4 +146,166 @@ signoff/pending.
      - serious
      - Each DER passes a two-flop synchroniser in the REF domain before any
        logic uses it, and these inputs are constrained as asynchronous.
-     - Not built yet (logic and its flow constraints).
+     - Synchronisers in rtl/ilcm_sync.sv. The flow constraints are not
+       built yet (flow).
+   * - DR-16
+     - At ss CLK_OUT sits 1337 to 1423 ps after REF_CLK in a 1429 ps ring
+       period. A 14 ps drift moved one output edge across a reference edge,
+       the loop bench read six cycles and printed locked = 0, while every
+       ring period stayed between 1410 and 1465 ps.
+     - serious
+     - Cycles per period are counted between boundaries half a ring period
+       away from the mean output phase.
+     - Unit tests of the count with an output edge within 1 ps of a
+       reference edge and with the ss edges of the failing run, and the
+       lock_corners row.
+   * - DR-17
+     - The short transistor run measures the presets, not the loop. The
+       presets leave a delay-line error u of -15.8 ps (tt), -7.1 ps (ss) and
+       -22.5 ps (ff), the frequency loop follows it to dT = -u/(N-2), and the
+       run printed -39.5 dBc at tt and -24.1 dBc at ff. In-loop duty reached
+       54.8 % at ff.
+     - serious
+     - A second transistor run at each corner starts where the settling run
+       ends, with VC2 corrected by the u that the first run measured from its
+       own edges, and no step. Spur, power and in-loop duty come from its
+       last periods.
+     - Second transistor run of the loop bench, rows spur, power,
+       duty_in_loop_low and duty_in_loop_high.
+   * - DR-18
+     - The settling run used the designed 0.9 fC step for all three loops
+       and took beta and the lock offset from the transistor run it was
+       paired with, which made the agreement row circular. The pump bench
+       measures 0.65 to 1.08 fC with 25 to 70 % up/down mismatch.
+     - serious
+     - One model. The settling run is the phase-domain model's sign-detector
+       run, and every parameter comes from block benches at that corner.
+     - Settling and agreement runs of model/settle.py, with every parameter
+       from the block measurements, and the agreement row.
+   * - DR-19
+     - EN2 and EN3 were tied high and the three pumps are equal, so the
+       offset and slope loops ran as fast as the frequency loop and shared
+       its limit cycle.
+     - serious
+     - The logic gates ACC2 and ACC3 once every M2 and M3 periods (register
+       fields), sized from the measured steps for f1/f2 of at least 15 and
+       f1/f3 of at least 150.
+     - Gating in the sequencer (register fields M2 and M3), the gating case
+       of the logic bench, the gated pumps checked in the first transistor
+       run, and the rows offset_decade and slope_decades.
+   * - DR-20
+     - The slope loop has no balance point. Delta spans 0.02 to 0.22 ps
+       (tt), 0.08 to 0.24 ps (ss) and -0.10 to 0.30 ps (ff) over VC3 0.4 to
+       1.4 V with no zero inside, and VC3 ran to its rail in the tt settling
+       run.
+     - serious
+     - A slope control that moves delta through zero inside VC3 0.5 to 1.3 V
+       at every corner with at least +-1 ps of authority.
+     - Bench slope, rows slope_balance and slope_span at every corner. The
+       controller's input pair was swapped once so that the loop has
+       negative feedback.
+   * - DR-21
+     - The fine gain is 221 MHz/V (tt, ff) and 189 MHz/V (ss), K_T,fine
+       451 ps/V against the planned 175 ps/V, so the 90 uV step gives about
+       2.6 MHz of bandwidth at sigma = 1 ps, over the 2 MHz limit.
+     - serious
+     - dV1, the fine ratio or C1 is sized from the model's sigma and the
+       measured gain at each corner and mode, every step at least 0.5 fC.
+     - ACC1 on 44 pF (about 17 uV a step at 0.75 fC), rows bandwidth and
+       phase_margin per mode, and the acc1_mirror fault.
+   * - DR-22
+     - VREFC was a resistive fraction of VDD (0.67 V/V at DC), PRE1 to PRE3
+       were VDD/2, and the delay line ran on VDD, so a supply change moved
+       the ring through VREG and the delay-line error u, which the frequency
+       loop turns into realignment.
+     - serious
+     - A reference that does not follow VDD feeds the VREFC DAC and the
+       presets, and the delay line runs on a regulated rail fed from it.
+     - Bandgap reference in the bias block, rows vreg_line and vcdl_supply
+       at every corner.
+   * - DR-23
+     - Under the running ring VREG sits 54 to 68 mV off its DC value and the
+       regulator's gate network settles in about 80 ns, inside the frequency
+       loop, where the plan assumed a pole above 20 MHz.
+     - moderate
+     - The model bench measures the small VC1-to-VREG step response with the
+       running ring at each corner, and the model's loop includes it.
+     - The model bench's regulator step with the running ring, fitted and
+       used in the model's loop.
+   * - DR-24
+     - Pump up/down 25 to 70 %, parasitic charge 25 to 32 %, gear 16 to 18;
+       VREG ripple 0.47 mV (ring) and 2.7 to 4.6 mV (VDD); beta not measured
+       at ss and ff; the prescaler ratio computed from edge times; the
+       tolerance comparison of acc_tight never run; the 10 fs comparisons not
+       taken about the detector's own offset.
+     - moderate
+     - Each row is repaired or gets three recorded attempts before it stays
+       listed with its best figure. The pump rows come first because they
+       feed the model.
+     - Rows acc_*, ripple_ring and ripple_vdd, beta_early and beta_late at
+       every corner, div16_ratio by edge count, acc_tight_step with the
+       tolerance goal, edges_fs_alternating. The rows still missed stand in
+       signoff/pending with their attempts.
+   * - DR-25
+     - Gated tracking steps move u by about 0.004 ps a period, so offset
+       acquisition from one trim count (102 ps at N = 7, 200 ps at N = 5)
+       would take 34 to 79 us against a 2 us budget, and a 1024-period
+       loss-of-lock rule on DER2 would trip on a healthy part.
+     - serious
+     - The M2 and M3 gating is lifted in the acquisition gear, offset
+       acquisition is budgeted from one trim count at N = 5, and the DER2
+       loss-of-lock window is sized from the measured steps.
+     - Acquisition gear ungated in the sequencer, register der2_window, the
+       logic bench case trim_off_500 and the lock_time row.
+   * - DR-26
+     - The first injection bench gave beta of 0.36 and 0.61 at tt while the
+       transistor loop realigned 0.50. The agreement metric moves as
+       1/(beta (1 - beta)).
+     - serious
+     - Beta is measured against phase error (10 to 100 ps, both signs) on
+       the locked ring at the loop's band and VREG with the real pulse
+       generator, at each corner, and the model uses that curve.
+     - Beta curve in the block measurements, read by the model, and the
+       agreement row.
+   * - DR-27
+     - A stage starved by a fixed current still swings to about VDD/2 and
+       its restoring inverters run on VDD, so the delay line moves by about
+       +0.5 ps/mV at tt, -0.2 ps/mV at ss and +1.1 ps/mV at the longest code.
+     - serious
+     - The delay line runs on a regulated rail fed from the reference that
+       does not follow VDD.
+     - Delay line on its own rail from the bandgap, row vcdl_supply.
+   * - DR-28
+     - The model's register view holds fields only, so a bring-up library
+       run against the model alone would poll a LOCK that never rises.
+     - serious
+     - The bring-up library runs against the RTL closed around the model in
+       Icarus, its register callbacks mapped onto the register port.
+     - Not built yet (bring-up library).
+   * - DR-29
+     - At ss the presets take 12 CPU minutes and each ten-period transistor
+       run 11, so a loop bench with a second run passes 34 minutes before it
+       repeats the model bench's measurements.
+     - moderate
+     - The loop bench measures only what its own runs and the settling run
+       need, the second transistor run lasts seven periods, and every bench
+       prints the CPU seconds of each part.
+     - CPU seconds of each part printed by the model and loop benches, and
+       the CPU table of the README.
+   * - DR-30
+     - 25 % margin at the top of the band plan at ss leaves none once the
+       drawn ring runs at 0.8 of its schematic, and the usual range is 0.45
+       to 0.8.
+     - moderate
+     - The schematic keeps its fastest band at VREG 1.45 V at or above
+       1.26 GHz at ss, and the drawn ring may be resized once its measured
+       factor is known.
+     - Row band_top at ss.
+   * - DR-31
+     - One VREFC step moves the period by 17 to 18 ps (1.2 %), not under 1 %,
+       and 0.4 mV of VREG ripple gives -52.6 dBc through the measured
+       1.17 GHz/V, not -57 dBc.
+     - moderate
+     - Both budgets restated from the measured gain. The injection's lock
+       range must hold at least +-2 % at every corner, which covers one step.
+     - Rows lock_range_low and lock_range_high of bench injection.
