@@ -1,0 +1,1209 @@
+# ==============================================================================
+# blocks.py  block measurements at one corner for the model
+# ==============================================================================
+import contextlib
+import math
+import os
+import re
+
+import numpy as np
+
+from . import fixture, spice
+from .measure import MeasureError, edge_times, phase_offsets
+from .spice import SimulationError
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+T_REF          = 10e-9
+MODES          = (5, 6, 7)
+VREG_POINTS    = (1.00, 1.225, 1.45)      # bottom, middle and top of the VREG window
+VREG_MIDDLE    = 1.225
+VC2_GRID       = (0.5, 0.9, 1.3)
+VC2_MIDDLE     = 0.9
+STEPS_A_PERIOD = 100
+TOLERANCES     = "klu reltol=1e-4 abstol=1e-12 vntol=1e-6 xtrtol=7"
+PUMP_OPTIONS   = "klu reltol=3e-5 abstol=1e-12 vntol=1e-6"
+RING_START         = "low"                # ring state at t = 0: N1 low, N2 high
+RING_START_FLIPPED = "high"
+RIGHT_PHASE        = 0.3                  # least PULSE-to-E0 delay of the right lock point, in ring periods
+
+SLOPE_SPAN     = (0.4, 1.4)
+SLOPE_PERIODS  = 16
+SLOPE_LOCK     = 4
+BETA_ERRORS    = (10e-12, 30e-12, 60e-12, 100e-12, 200e-12, 350e-12)
+BETA_LOCK      = 5                        # periods to lock before the first step
+BETA_SPACING   = 2                        # periods from one step to the next
+HOLD_OFFSET    = 0.02                     # relative ring offset that the injection must hold
+HOLD_LOCK      = 3
+HOLD_PERIODS   = 12
+LDO_STEP_V     = 4e-3
+LDO_SETTLE     = 60e-9
+LDO_RECORD     = 200e-9
+PUMP_PULSES    = "UUUUDDDD"               # tracking gear, then "UUDD" in the acquisition gear
+PUMP_CAL_A     = 2e-6
+PUMP_CAL_S     = 10e-9
+PUMP_START     = 60e-9
+DELAY_STOP     = 19e-9
+WINDOWS        = {"W1": 0.0, "W2": 2e-9, "W4": 4e-9}   # staggered as E1, E2 and E4 are
+
+NOISE_KICKS    = 30
+NOISE_CHARGE   = 1e-15                    # coulombs a kick, a few percent of the N1 swing
+NOISE_SENSE    = 10.0                     # ohms, noiseless, from N1 to its forced level
+
+PARTS = ("bands", "vrefc", "presets", "ldo", "delay", "pumps", "slope", "beta", "range", "noise")
+
+FREE_RUN = ["XBIAS", "XDAC", "XLDO", "XRING", "XBANK", "XSHIFT"]
+INJECTED = ["XREFBUF", "XPULSE", "XRING", "XBANK", "XSHIFT", "XOUT"]
+PUMPS    = ["XBIAS", "XPULSES", "XACC1", "XACC2", "XACC3"]
+INVERTER = "sky130_fd_sc_hd__inv_2"
+
+
+def target(mode):
+    return mode / T_REF
+
+
+# ------------------------------------------------------------------------------
+# Figures from waveforms and tables
+# ------------------------------------------------------------------------------
+
+def _times(times, least=1, what="edge times"):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < least:
+        raise MeasureError(f"{what}: at least {least} needed, {times.size} given")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{what}: not finite or not increasing")
+    return times
+
+
+def _finite(values, what, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.size < least or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: {least} finite values needed")
+    return values
+
+
+def ring_fit(vreg, freq, goal):
+    """VREG for goal from a parabola through three points, with df/dVREG there.
+
+    Returns (vreg, df/dVREG in Hz/V, K_T in s/V as the period's fall per volt).
+    """
+    vreg = _finite(vreg, "VREG points", 3)
+    freq = _finite(freq, "frequencies", 3)
+    if vreg.size != 3 or freq.size != 3:
+        raise MeasureError("K_T needs exactly three VREG points")
+    order = np.argsort(vreg)
+    vreg, freq = vreg[order], freq[order]
+    if np.any(np.diff(vreg) <= 0):
+        raise MeasureError("the VREG points must differ")
+    if np.any(np.diff(freq) <= 0) or np.any(freq <= 0):
+        raise MeasureError("the ring does not speed up with VREG")
+    curve = np.polyfit(vreg, freq, 2)
+    roots = [root.real for root in np.roots(curve - np.array([0, 0, goal]))
+             if abs(root.imag) < 1e-9 and np.polyval(np.polyder(curve), root.real) > 0]
+    if not roots:
+        raise MeasureError(f"no VREG gives {goal:.4g} Hz on this parabola")
+    level = min(roots, key=lambda root: abs(root - vreg[1]))
+    slope = float(np.polyval(np.polyder(curve), level))
+    return float(level), slope, slope / goal ** 2
+
+
+def choose_band(table, goal, vreg=VREG_POINTS, middle=VREG_MIDDLE):
+    """Band whose VREG for goal lies nearest the middle of the window, inside it."""
+    table = np.asarray(table, dtype=float)
+    best, best_distance = None, math.inf
+    for band, freq in enumerate(table):
+        try:
+            level, _, _ = ring_fit(vreg, freq, goal)
+        except MeasureError:
+            continue
+        if min(vreg) <= level <= max(vreg) and abs(level - middle) < best_distance:
+            best, best_distance = band, abs(level - middle)
+    if best is None:
+        raise MeasureError(f"no band reaches {goal / 1e6:.1f} MHz inside the VREG window")
+    return best
+
+
+def period_average(time, value, period):
+    """Mean of value over the ring period before each instant, on a uniform grid of that period / 10."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 3 or time.shape != value.shape or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform is garbled")
+    if not period > 0 or time[-1] - time[0] < 2 * period:
+        raise MeasureError("the waveform is shorter than two averaging periods")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    grid = np.arange(time[0] + period, time[-1], period / 10)
+    return grid, (np.interp(grid, time, area) - np.interp(grid - period, time, area)) / period
+
+
+def step_fit(time, response, step):
+    """Single-pole fit with dead time of a step response: (gain, tau, delay).
+
+    response(t) = gain * step * (1 - exp(-(t - delay) / tau)) after delay,
+    time counted from the step.
+    """
+    time = _finite(time, "time", 8)
+    response = _finite(response, "response", 8)
+    if time.shape != response.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("time and response must be of equal length, time increasing")
+    if not (step != 0 and math.isfinite(step)):
+        raise MeasureError("the step must be finite and non-zero")
+    span = time[-1]
+    best = None
+    for delay in np.linspace(0, span / 4, 41):
+        for tau in np.geomspace(span / 2000, span / 2, 160):
+            shape = np.where(time > delay, 1 - np.exp(-(time - delay) / tau), 0.0) * step
+            norm = float(shape @ shape)
+            if norm == 0:
+                continue
+            gain = float(shape @ response) / norm
+            residual = float(np.sum((response - gain * shape) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, gain, tau, delay)
+    if best is None:
+        raise MeasureError("no step response fits")
+    residual, gain, tau, delay = best
+    scale = float(np.sum(response ** 2))
+    if scale == 0 or residual > 0.25 * scale:
+        raise MeasureError("the response does not look like a step response")
+    return gain, float(tau), float(delay)
+
+
+def injected_phases(pulses, sout, ring_period, first=1, last=4):
+    """Phase of SOUT after each pulse: mean of E_j - pulse - j * ring_period over j = first..last.
+
+    E0 is the first SOUT rising edge after the pulse. Pulses without edge E_last
+    before the next pulse are dropped (returned as NaN).
+    """
+    pulses = _times(pulses, 2, "pulses")
+    sout = _times(sout, last + 2, "SOUT edges")
+    phases = np.full(pulses.size, math.nan)
+    for k, pulse in enumerate(pulses):
+        index = np.searchsorted(sout, pulse, side="right")
+        if index + last >= sout.size:
+            continue
+        if k + 1 < pulses.size and sout[index + last] >= pulses[k + 1]:
+            continue
+        phases[k] = np.mean([sout[index + j] - pulse - j * ring_period for j in range(first, last + 1)])
+    return phases
+
+
+def realignment(pulses, phases, ref_pulses, ref_phases, steps):
+    """Realignment fraction at each stepped pulse, against a run without steps.
+
+    phases[k] is the ring phase after pulse k in the stepped run and
+    ref_phases[k] the same in a run without steps, so the ring's own slow
+    settling cancels in D = phases - ref_phases. The error before pulse k is
+    what the stepped ring would show had it run on without injection:
+    e = D[k-1] - ((pulses[k] - pulses[k-1]) - (ref_pulses[k] - ref_pulses[k-1])),
+    and beta = 1 - D[k] / e. e > 0 is a late ring. A step that the residual of
+    the one before it has cancelled (|e| under 2 ps) is left out. Returns
+    (errors, betas).
+    """
+    pulses = _times(pulses, 3, "pulses")
+    ref_pulses = _times(ref_pulses, 3, "reference-run pulses")
+    phases, ref_phases = np.asarray(phases, dtype=float), np.asarray(ref_phases, dtype=float)
+    if not (phases.shape == pulses.shape == ref_phases.shape == ref_pulses.shape):
+        raise MeasureError("both runs need one phase per pulse and the same pulses")
+    moved = phases - ref_phases
+    errors, betas = [], []
+    for k in steps:
+        if k < 1 or k >= pulses.size or not (math.isfinite(moved[k]) and math.isfinite(moved[k - 1])):
+            raise MeasureError(f"pulse {k} has no measured phase before and after it")
+        error = moved[k - 1] - ((pulses[k] - pulses[k - 1]) - (ref_pulses[k] - ref_pulses[k - 1]))
+        if abs(error) < 2e-12:
+            continue
+        errors.append(float(error))
+        betas.append(float(1 - moved[k] / error))
+    if not errors:
+        raise MeasureError("no stepped pulse carries a phase error")
+    return np.array(errors), np.array(betas)
+
+
+def isf_shifts(free, kicked, kicks, ring_period):
+    """Phase and timing shift of each charge kick from the N1 edges of two runs.
+
+    free and kicked are the rising N1 edges of the same ring without and with
+    the kicks. The shift after kick k is the mean edge displacement between
+    1.5 and 3.8 ring periods after it, less the one before it. Returns the
+    kick phases after the last free edge (sorted) with their shifts.
+    """
+    free = _times(free, 4, "free-running edges")
+    kicked = _times(kicked, 4, "kicked edges")
+    kicks = _times(kicks, 2, "kick times")
+    if abs(kicked.size - free.size) > 1:
+        raise MeasureError("the kicked ring gained or lost a cycle")
+    size = min(free.size, kicked.size)
+    free, moved = free[:size], kicked[:size] - free[:size]
+    settled, phases = [], []
+    for kick in kicks:
+        inside = (free > kick + 1.5 * ring_period) & (free < kick + 3.8 * ring_period)
+        before = free[free <= kick]
+        if inside.sum() < 1 or before.size == 0:
+            raise MeasureError(f"no settled edge after the kick at {kick:.4e} s")
+        settled.append(float(np.mean(moved[inside])))
+        phases.append(float(kick - before[-1]))
+    shifts = np.diff(np.concatenate(([0.0], settled)))
+    phases = np.array(phases)
+    if np.any(phases < 0) or np.any(phases > 1.5 * ring_period):
+        raise MeasureError("a kick fell outside its ring period")
+    order = np.argsort(phases)
+    return phases[order], shifts[order], order
+
+
+def counts_centred(reference, output, ring_period, settled=(1, 4)):
+    """Output edges per reference period, between boundaries half a ring period from the output phase.
+
+    The output phase is the median delay from a reference edge to the first
+    output edge after it over the periods settled[0] to settled[1] - 1.
+    """
+    reference = _times(reference, settled[1] + 1, "reference edges")
+    output = _times(output, 2, "output edges")
+    offsets = phase_offsets(reference[settled[0]:settled[1]], output)
+    phase = float(np.median(np.mod(offsets, ring_period)))
+    bounds = reference + phase - ring_period / 2
+    return np.diff(np.searchsorted(output, bounds, side="left"))
+
+
+def holds(counts, phases, ratio, start):
+    """Whether the injected ring holds after its offset is applied at period start.
+
+    Periods 1 to start - 1 are the lock before the offset (period 0 is the
+    ring's start). Every period from start on must hold ratio cycles with a measured phase,
+    and the ring must settle: its last phase step under a quarter of its first
+    after start, or under 2 ps. A ring that slips keeps stepping.
+    """
+    counts = np.asarray(counts)
+    phases = np.asarray(phases, dtype=float)
+    if counts.size == 0 or counts.shape != phases.shape:
+        raise MeasureError("one phase per period count is needed")
+    if not 1 <= start <= counts.size - 4:
+        raise MeasureError("too few periods after the offset")
+    if np.any(counts[1:start] != ratio) or not np.all(np.isfinite(phases[1:start])):
+        raise MeasureError("the ring did not lock before the offset")
+    if np.any(counts[start:] != ratio) or not np.all(np.isfinite(phases[start:])):
+        return False
+    steps = np.abs(np.diff(phases[start - 1:]))
+    return bool(steps[-1] < max(2e-12, 0.25 * steps[0]))
+
+
+def realignment_range(errors, betas, t_ref):
+    """Relative ring offsets (low, high) that the largest measured realignment can hold.
+
+    A fast ring arrives early (e < 0) and needs r = -beta e = t_ref * offset each
+    period, so the high side comes from the early errors and the low side from
+    the late ones. Both are bounds from the errors measured.
+    """
+    errors, betas = _finite(errors, "errors", 2), _finite(betas, "betas", 2)
+    if errors.shape != betas.shape or not (np.any(errors < 0) and np.any(errors > 0)):
+        raise MeasureError("the realignment curve needs errors of both signs")
+    early, late = errors < 0, errors > 0
+    high = float(np.max(-betas[early] * errors[early])) / t_ref
+    low = -float(np.max(betas[late] * errors[late])) / t_ref
+    return low, high
+
+
+def supply_line(raw):
+    """VREG against VREFC code, with operating points off the line replaced by it.
+
+    Successive DC solutions of the LDO can land on its second stable state near
+    VDD, so points more than 20 mV from a robust line are set aside.
+    """
+    raw = np.asarray(raw, dtype=float)
+    codes = np.arange(raw.size)
+    valid = np.isfinite(raw)
+    slopes = np.diff(raw)[np.isfinite(np.diff(raw))]
+    if valid.sum() < 2 or slopes.size == 0:
+        raise SimulationError("the VREFC table holds no usable point")
+    slope = float(np.median(slopes))
+    line = np.array([slope, float(np.median(raw[valid] - slope * codes[valid]))])
+    for _ in range(3):
+        valid = np.isfinite(raw) & (np.abs(raw - np.polyval(line, codes)) < 0.02)
+        if valid.sum() < raw.size // 2:
+            raise SimulationError(f"only {valid.sum()} of {raw.size} VREFC codes give a regulated VREG")
+        line = np.polyfit(codes[valid], raw[valid], 1)
+    if line[0] <= 0:
+        raise SimulationError("VREG does not rise with the VREFC code")
+    table = np.where(valid, raw, np.polyval(line, codes))
+    return table, int((~valid).sum())
+
+
+def fine_ratio(vc1, vreg, pre1, span=0.06):
+    """dVREG/dVC1 of the DC sweep within span of PRE1, and the points set aside.
+
+    A DC point of the sweep can land on the LDO's other stable state, so
+    points more than 5 mV off a line through the median step are left out.
+    """
+    vc1, vreg = _finite(vc1, "VC1 sweep", 5), _finite(vreg, "VREG sweep", 5)
+    if vc1.shape != vreg.shape or np.any(np.diff(vc1) <= 0):
+        raise MeasureError("the VC1 sweep is garbled")
+    near = np.abs(vc1 - pre1) <= span + 1e-9
+    x, y = vc1[near], vreg[near]
+    if x.size < 5:
+        raise MeasureError("the VC1 sweep holds too few points near PRE1")
+    slope = float(np.median(np.diff(y) / np.diff(x)))
+    offset = float(np.median(y - slope * x))
+    valid = np.abs(y - (slope * x + offset)) < 5e-3
+    if valid.sum() < 5:
+        raise MeasureError("the VC1 sweep holds too few regulated points near PRE1")
+    ratio = float(np.polyfit(x[valid], y[valid], 1)[0])
+    if not 0 < ratio < 1:
+        raise MeasureError(f"fine ratio {ratio:.4g} is outside 0 to 1")
+    return ratio, int((~valid).sum())
+
+
+def delay_point(vc2, taus, goal, span=(0.3, 1.5), middle=VC2_MIDDLE):
+    """VC2 where tau meets goal on a parabola through the grid, and dtau/dVC2 there."""
+    vc2 = _finite(vc2, "VC2 grid", 3)
+    taus = _finite(taus, "delays", 3)
+    fit = np.polyfit(vc2, taus, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, goal])) if abs(root.imag) < 1e-9 and span[0] <= root.real <= span[1]]
+    level = min(roots, key=lambda root: abs(root - middle)) if roots else float(vc2[int(np.argmin(np.abs(taus - goal)))])
+    slope = float(np.polyval(np.polyder(fit), level))
+    if slope >= 0:
+        raise MeasureError("the delay line does not shorten with VC2")
+    return float(level), slope, bool(roots)
+
+
+def slope_line(vc3, deltas, span=SLOPE_SPAN):
+    """Straight line of delta against VC3 and its zero: (slope, offset, vc3 balance, balanced)."""
+    vc3 = _finite(vc3, "VC3", 5)
+    deltas = _finite(deltas, "delta", 5)
+    line = np.polyfit(vc3, deltas, 1)
+    zero = -line[1] / line[0] if line[0] != 0 else math.nan
+    balanced = bool(span[0] <= zero <= span[1])
+    balance = float(zero) if balanced else float(vc3[np.argmin(np.abs(deltas))])
+    return float(line[0]), float(line[1]), balance, balanced
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+class Blocks:
+    def __init__(self, setting):
+        self.setting = setting
+        self.folder = setting.folder
+        self.vdd = setting.vdd
+        self.cpu = {}
+        self.part = "other"
+        self.found = {}
+        self.presets = {}
+        self.last_start = RING_START
+        self.phase_misses = []
+        self.failures = []
+
+    @contextlib.contextmanager
+    def timing(self, part):
+        before, self.part = self.part, part
+        self.cpu.setdefault(part, 0.0)
+        try:
+            yield
+        finally:
+            self.part = before
+
+    # --------------------------------------------------------------------------
+    # Decks
+    # --------------------------------------------------------------------------
+
+    def deck(self, title, body, control, tolerances=TOLERANCES, top=False):
+        return "\n".join([f"* {title}", self.setting.preamble(top=top), "VDD VDD 0 {vdd}", body,
+                          f".options method=trap {tolerances}", ".control", control, "quit", ".endc", ".end"])
+
+    def simulate(self, name, deck):
+        log, cpu = spice.run(deck, name, self.folder)
+        self.cpu[self.part] = self.cpu.get(self.part, 0.0) + cpu
+        return log
+
+    def kit_cell(self, cell):
+        if not fixture.KIT_CELLS.is_file():
+            raise SimulationError(f"{fixture.KIT_CELLS} is missing")
+        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", fixture.KIT_CELLS.read_text())
+        if not match:
+            raise SimulationError(f"{fixture.KIT_CELLS} has no {cell}")
+        path = self.folder / f"{cell}.spice"
+        path.write_text(match[0] + "\n")
+        return f'.include "{path}"'
+
+    def ring_start(self, prefix="", state=None):
+        state = state or self.presets.get("ring_start", RING_START)
+        levels = [0, 1.2, 0, 1.2] if state == RING_START else [1.2, 0, 1.2, 0]
+        return ".ic " + " ".join(f"v({prefix}n{k + 1})={level}" for k, level in enumerate(levels))
+
+    def ring_deck(self, runs, stop=32e-9):
+        """Free-running ring on a VREG source, injection off. runs: [(band, vreg)]."""
+        fixed = {"VSS": 0, "INJ_EN": 0, "PULSE": 0, "VC3": 0.9}
+        body = [fixture.flat(["XRING", "XBANK", "XSHIFT"]), fixture.levels(fixed), "VVREG VREG 0 1.2",
+                "VB0 B0 0 0", "VB1 B1 0 0", "VB2 B2 0 0", "VB3 B3 0 0", self.ring_start(state=RING_START)]
+        control = ["set noaskquit"]
+        for index, (band, vreg) in enumerate(runs):
+            bits = fixture.code_bits("B", band, 4)
+            control += [f"alter v{bit.lower()} dc = {self.vdd * state}" for bit, state in bits.items()]
+            control += [f"alter vvreg dc = {vreg:.6f}",
+                        f"tran 5p {stop:.4e} 0 {T_REF / 7 / 50:.3e}",
+                        f"meas tran span trig v(N5) val={vreg / 2:.6f} rise=2 targ v(N5) val={vreg / 2:.6f} rise=6",
+                        f"meas tran iring avg i(vvreg) from={stop / 3:.4e} to={stop:.4e}",
+                        f"let freq{index} = 4 / span", f"print freq{index}",
+                        f"let current{index} = -iring", f"print current{index}"]
+        return self.deck("free-running ring on a source", "\n".join(body), "\n".join(control))
+
+    def ring_frequencies(self, name, runs, stop=32e-9):
+        found = spice.values(self.simulate(name, self.ring_deck(runs, stop)))
+        missing = [index for index in range(len(runs)) if f"freq{index}" not in found or f"current{index}" not in found]
+        if missing:
+            raise SimulationError(f"{name}: runs {missing} gave no frequency")
+        return [found[f"freq{index}"] for index in range(len(runs))], [found[f"current{index}"] for index in range(len(runs))]
+
+    def supply_deck(self, code, current, vreg):
+        """Bias, VREFC DAC and LDO into the ring's mean current, on DC."""
+        fixed = {"VSS": 0, "EN": 1} | fixture.code_bits("C", code, 6)
+        table = self.folder / "vc1_sweep.txt"
+        body = [fixture.flat(["XBIAS", "XDAC", "XLDO"]), fixture.levels(fixed), "VVC1 VC1 0 0.9",
+                f"RRING VREG 0 {vreg / current:.1f}", f".nodeset v(VREG)={vreg:.4f}"]
+        control = ["set noaskquit", "set wr_singlescale", "set wr_vecnames", "op",
+                   "let pre1v = v(PRE1)", "let pre2v = v(PRE2)", "let pre3v = v(PRE3)", "print pre1v pre2v pre3v"]
+        for next_code in range(64):
+            bits = fixture.code_bits("C", next_code, 6)
+            control += [f"alter v{bit.lower()} dc = {self.vdd * state}" for bit, state in bits.items()]
+            control += ["op", f"let vreg{next_code} = v(VREG)", f"print vreg{next_code}"]
+        bits = fixture.code_bits("C", code, 6)
+        control += [f"alter v{bit.lower()} dc = {self.vdd * state}" for bit, state in bits.items()]
+        control += ["dc vvc1 0.5 1.3 0.01", f"wrdata {table} v(VREG)"]
+        return self.deck("ring supply, DC", "\n".join(body), "\n".join(control))
+
+    def free_run_body(self, vreg, vc1="0.9"):
+        fixed = {"VSS": 0, "EN": 1, "INJ_EN": 0, "PULSE": 0, "VC3": 0.9}
+        body = [fixture.flat(FREE_RUN), fixture.levels(fixed), f"VVC1 VC1 0 {vc1}",
+                f".nodeset v(VREG)={vreg:.4f}", self.ring_start(state=RING_START)]
+        body += [f"V{bit.upper()} {bit} 0 0" for bit in ("B0", "B1", "B2", "B3", "C0", "C1", "C2", "C3", "C4", "C5")]
+        return body
+
+    def code_alters(self, band, code):
+        bits = fixture.code_bits("B", band, 4) | fixture.code_bits("C", code, 6)
+        return [f"alter v{bit.lower()} dc = {self.vdd * state}" for bit, state in bits.items()]
+
+    def free_run_deck(self, runs, stop=100e-9, vreg=1.2):
+        """Free-running ring on its LDO, injection off. runs: [(band, vrefc, vc1)]."""
+        control = ["set noaskquit"]
+        for index, (band, code, vc1) in enumerate(runs):
+            control += self.code_alters(band, code)
+            control += [f"alter vvc1 dc = {vc1:.6f}",
+                        f"tran 5p {stop:.4e} 0 {T_REF / 7 / 50:.3e}",
+                        f"meas tran period trig v(N5) val=0.6 td={stop * 0.5:.4e} rise=1 targ v(N5) val=0.6 td={stop * 0.5:.4e} rise=21",
+                        f"let freq{index} = 20 / period",
+                        f"print freq{index}"]
+        return self.deck("free-running ring on its LDO", "\n".join(self.free_run_body(vreg)), "\n".join(control))
+
+    def frequencies(self, name, runs, vreg=1.2):
+        found = spice.values(self.simulate(name, self.free_run_deck(runs, vreg=vreg)))
+        missing = [index for index in range(len(runs)) if f"freq{index}" not in found]
+        if missing:
+            raise SimulationError(f"{name}: runs {missing} gave no frequency")
+        return [found[f"freq{index}"] for index in range(len(runs))]
+
+    # --------------------------------------------------------------------------
+    # Ring bands
+    # --------------------------------------------------------------------------
+
+    def measure_bands(self):
+        runs = [(band, level) for band in range(16) for level in VREG_POINTS]
+        freq, current = self.ring_frequencies("bands", runs)
+        size = len(VREG_POINTS)
+        self.found["bands"] = {"vreg_v": list(VREG_POINTS),
+                               "freq_hz": [freq[band * size:(band + 1) * size] for band in range(16)],
+                               "current_a": [current[band * size:(band + 1) * size] for band in range(16)]}
+        return self.found["bands"]
+
+    def ring_current(self, band, vreg):
+        bands = self.found["bands"]
+        return float(np.polyval(np.polyfit(bands["vreg_v"], bands["current_a"][band], 2), vreg))
+
+    # --------------------------------------------------------------------------
+    # VREFC table and fine ratio
+    # --------------------------------------------------------------------------
+
+    def measure_vrefc(self, mode=7):
+        bands = self.found["bands"]
+        band = choose_band(bands["freq_hz"], target(mode))
+        vreg, _, _ = ring_fit(bands["vreg_v"], bands["freq_hz"][band], target(mode))
+        current = self.ring_current(band, vreg)
+        found = spice.values(self.simulate("supply_codes", self.supply_deck(32, current, vreg)))
+        raw = np.array([found.get(f"vreg{code}", math.nan) for code in range(64)])
+        table, false_points = supply_line(raw)
+        pre = [found.get(f"pre{k}v", math.nan) for k in (1, 2, 3)]
+        if not all(map(math.isfinite, pre)):
+            raise SimulationError("the bias gave no PRE1 to PRE3")
+        sweep = self.read_sweep()
+        ratio, sweep_false = fine_ratio(sweep[:, 0], sweep[:, 1], pre[0])
+        self.found["vrefc"] = {"vreg_v": [float(v) for v in table], "false_points": false_points + sweep_false, "load_a": current}
+        self.found["fine_ratio"] = ratio
+        self.found["pre_v"] = [float(v) for v in pre]
+
+    def read_sweep(self):
+        path = self.folder / "vc1_sweep.txt"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {error}") from None
+        if data.shape[0] < 5 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+            raise SimulationError(f"{path} is garbled")
+        return data[:, :2]
+
+    # --------------------------------------------------------------------------
+    # Presets per mode: band, VREG, VREFC, VC1
+    # --------------------------------------------------------------------------
+
+    def find_frequency_presets(self, modes):
+        bands, table = self.found["bands"], np.array(self.found["vrefc"]["vreg_v"])
+        pre1 = self.found["pre_v"][0]
+        presets = {}
+        for mode in modes:
+            band = choose_band(bands["freq_hz"], target(mode))
+            vreg, slope, _ = ring_fit(bands["vreg_v"], bands["freq_hz"][band], target(mode))
+            presets[mode] = {"band": band, "vreg": vreg, "slope": slope,
+                             "band_mhz": [round(f[1] / 1e6, 1) for f in bands["freq_hz"]]}
+
+        # VREG for the target by secant steps on the ring alone
+        for attempt in range(2):
+            runs = [(presets[mode]["band"], presets[mode]["vreg"]) for mode in modes]
+            checks, currents = self.ring_frequencies(f"vreg_check{attempt}", runs, stop=60e-9)
+            for mode, check, current in zip(modes, checks, currents):
+                p = presets[mode]
+                p["vreg"] += (target(mode) - check) / p["slope"]
+                p["ring_ua"] = current * 1e6
+        for mode in modes:
+            p = presets[mode]
+            p["kt_ps_per_v"] = 1e12 * p["slope"] / target(mode) ** 2
+            p["vrefc_dc"] = int(np.argmin(np.abs(table - p["vreg"])))
+            p["pre1"] = pre1
+
+        # The running ring draws its current in edges, so VREG sits off its DC
+        # value. A VC1 pair on the whole free-running ring at the DC code gives
+        # that offset and the fine gain, and the code is moved to take it up.
+        runs = [(presets[mode]["band"], presets[mode]["vrefc_dc"], pre1 + side) for mode in modes for side in (-0.04, 0.04)]
+        pairs = self.frequencies("vc1_pair", runs)
+        for index, mode in enumerate(modes):
+            p = presets[mode]
+            low, high = pairs[2 * index], pairs[2 * index + 1]
+            gain = (high - low) / 0.08
+            if gain <= 0:
+                raise SimulationError(f"mode {mode}: the ring does not speed up with VC1")
+            error = ((low + high) / 2 - target(mode)) / p["slope"]
+            p["vrefc"] = int(np.argmin(np.abs(table + error - p["vreg"])))
+            p["vreg_dynamic_mv"] = error * 1e3
+            p["fine_gain_mhz_per_v"] = gain / 1e6
+            moved = (table[p["vrefc"]] - table[p["vrefc_dc"]]) * p["slope"]
+            p["vc1"] = pre1 + (target(mode) - (low + high) / 2 - moved) / gain
+
+        # One secant step on VC1 at the final code. The code moves VREG under
+        # the running ring by less than its DC table says, so the first check
+        # can be 5 % off; the second gives the frequency that goes with VC1.
+        # Where the step is 20 mV or more, the two checks also give the fine
+        # gain at the final code in place of the one at the DC code.
+        for attempt in range(2):
+            runs = [(presets[mode]["band"], presets[mode]["vrefc"], presets[mode]["vc1"]) for mode in modes]
+            for mode, check in zip(modes, self.frequencies(f"vc1_check{attempt}", runs)):
+                p = presets[mode]
+                if attempt == 0:
+                    p["first_check"] = (p["vc1"], check)
+                    p["vc1"] += (target(mode) - check) / (p["fine_gain_mhz_per_v"] * 1e6)
+                else:
+                    moved = p["vc1"] - p["first_check"][0]
+                    if abs(moved) >= 0.02 and (check - p["first_check"][1]) / moved > 0:
+                        p["fine_gain_mhz_per_v"] = (check - p["first_check"][1]) / moved / 1e6
+                    p.pop("first_check")
+                p["free_run_mhz"] = check / 1e6
+        for mode in modes:
+            presets[mode].pop("slope")
+            self.presets.setdefault(mode, {}).update(presets[mode])
+
+    def supply_state(self, mode, settle=100e-9):
+        """Node voltages of bias, VREFC DAC and LDO with the ring running.
+
+        A whole-loop run that starts from a DC point with the ring held still
+        leaves the LDO's pass device nearly off, and VREG sags for longer than
+        the run. The loop is therefore started from the state that these blocks
+        reach under the free-running ring.
+        """
+        p = self.presets[mode]
+        deck = self.free_run_deck([(p["band"], p["vrefc"], p["vc1"])], vreg=p["vreg"])
+        deck = deck.replace(".options method=trap ", ".options method=trap gminsteps=0 ", 1)
+        log = self.simulate(f"supply_nodes{mode}", deck.split("\ntran ")[0] + "\nop\nprint all\nquit\n.endc\n.end\n")
+        nodes = []
+        for name in re.findall(r"(?m)^(\S+)\s+=\s+[-+]?\d\.\d+e[-+]\d+\s*$", log):
+            node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+            if re.match(r"(xbias|xdac|xldo)\.|(vreg|vrefc|pre1|pre2|pre3|ibias)$", node, re.I) and "#" not in node:
+                nodes.append(node.lower())
+        if "vreg" not in nodes or "vrefc" not in nodes:
+            raise SimulationError("the supply operating point gave no VREG or VREFC")
+        measures = [f"meas tran node{k} find v({node}) at={settle:.4e}" for k, node in enumerate(nodes)]
+        prints = [f"print node{k}" for k in range(len(nodes))]
+        head, _ = deck.split("\ntran ", 1)
+        tran = f"tran 5p {settle:.4e} 0 {T_REF / mode / 50:.3e}"
+        log = self.simulate(f"supply_state{mode}", head + "\n" + tran + "\n" + "\n".join(measures + prints) + "\nquit\n.endc\n.end\n")
+        found = spice.values(log)
+        missing = [node for k, node in enumerate(nodes) if f"node{k}" not in found]
+        if missing:
+            raise SimulationError(f"the running supply gave no value for {', '.join(missing[:3])}")
+        p["supply_state"] = {node: found[f"node{k}"] for k, node in enumerate(nodes)}
+
+    # --------------------------------------------------------------------------
+    # LDO: VC1 step response under the running ring
+    # --------------------------------------------------------------------------
+
+    def measure_ldo(self, mode=7):
+        p = self.presets[mode]
+        stop = LDO_SETTLE + LDO_RECORD
+        tables = [self.folder / "ldo_flat.txt", self.folder / "ldo_step.txt"]
+        hold = f"PWL(0 {p['vc1']:.6f} {stop:.4e} {p['vc1']:.6f})"
+        control = ["set noaskquit", "set wr_singlescale", "set wr_vecnames"] + self.code_alters(p["band"], p["vrefc"])
+        for table, step in zip(tables, (0.0, LDO_STEP_V)):
+            level = p["vc1"] + step
+            control += [f"alter @vvc1[pwl] = [ 0 {p['vc1']:.6f} {LDO_SETTLE:.4e} {p['vc1']:.6f} {LDO_SETTLE + 50e-12:.4e} {level:.6f} {stop:.4e} {level:.6f} ]",
+                        f"tran 5p {stop:.4e} 0 {T_REF / mode / 50:.3e}",
+                        f"wrdata {table} v(VREG)"]
+        deck = self.deck("VC1 step response of the LDO under the running ring",
+                         "\n".join(self.free_run_body(p["vreg"], hold)), "\n".join(control))
+        self.simulate("ldo_step", deck)
+        period = T_REF / mode
+        waves = [spice.read_table(table) for table in tables]
+        grid_flat, flat = period_average(waves[0]["time"], waves[0]["v(vreg)"], period)
+        grid_step, stepped = period_average(waves[1]["time"], waves[1]["v(vreg)"], period)
+        grid = grid_flat[(grid_flat >= LDO_SETTLE - 10e-9) & (grid_flat <= grid_step[-1])]
+        response = np.interp(grid, grid_step, stepped) - np.interp(grid, grid_flat, flat)
+        time_s = grid - LDO_SETTLE
+        after = time_s >= 0
+        gain, tau, delay = step_fit(time_s[after], response[after], LDO_STEP_V)
+        settled = float(np.mean(response[time_s >= time_s[-1] - 20e-9])) / LDO_STEP_V
+        self.found["ldo"] = {"time_s": [float(t) for t in time_s[after]], "vreg_v": [float(v) for v in response[after]],
+                             "step_v": LDO_STEP_V, "mode": mode, "averaged_s": period,
+                             "fit": {"gain": gain, "tau_s": tau, "delay_s": delay, "settled_gain": settled}}
+
+    # --------------------------------------------------------------------------
+    # Delay line
+    # --------------------------------------------------------------------------
+
+    def delay_deck(self, runs):
+        """The delay line on its own loads and its reference, driven by SOUT-like edges. runs: [(code, vc2)].
+
+        The second rising edge is measured, 2 to 9 ps closer to the settled
+        delay than the first. VC2 is set by alter between runs, because the
+        line's bias takes tens of nanoseconds to follow a step of VC2.
+        """
+        fixed = {"VSS": 0, "EN": 1, "OSC": 0, "SEL": 0, "DIV_EN": 0}
+        body = [fixture.flat(["XBIAS", "XVCDL", "XBBPD", "XDIV"]), fixture.levels(fixed),
+                "VK0 K0 0 0", "VK1 K1 0 0", "VK2 K2 0 0", "VVC2 VC2 0 0.9",
+                "VSRC src 0 PULSE(0 {vdd} 1n 60p 60p 4.94n 10n)", "RSRC src SOUT 200"]
+        control = ["set noaskquit"]
+        for index, (code, vc2) in enumerate(runs):
+            bits = fixture.code_bits("K", code, 3)
+            control += [f"alter v{bit.lower()} dc = {self.vdd * state}" for bit, state in bits.items()]
+            control += [f"alter vvc2 dc = {vc2}", f"tran 5p {DELAY_STOP:.4e} 0 20p",
+                        f"meas tran tau trig v(SOUT) val={self.vdd / 2} rise=2 targ v(SVCDL) val={self.vdd / 2} rise=2",
+                        f"let tau{index} = tau", f"print tau{index}"]
+        # gmin stepping can leave the line's bias on a false operating point
+        return self.deck("delay line", "\n".join(body), "\n".join(control), TOLERANCES + " gminsteps=0")
+
+    def measure_delay(self):
+        runs = [(code, vc2) for code in range(8) for vc2 in VC2_GRID]
+        found = spice.values(self.simulate("delay", self.delay_deck(runs)))
+        taus = [found.get(f"tau{index}", math.nan) for index in range(len(runs))]
+        if not all(map(math.isfinite, taus)):
+            raise SimulationError("delay: a run gave no delay")
+        size = len(VC2_GRID)
+        self.found["delay"] = {"vc2_v": list(VC2_GRID), "tau_s": [taus[code * size:(code + 1) * size] for code in range(8)]}
+
+    def find_delay_code(self, modes):
+        delay = self.found["delay"]
+        middle = delay["vc2_v"].index(VC2_MIDDLE)
+        for mode in modes:
+            goal = 2 / target(mode)
+            code = int(np.argmin([abs(row[middle] - goal) for row in delay["tau_s"]]))
+            vc2, slope, inside = delay_point(delay["vc2_v"], delay["tau_s"][code], goal)
+            self.presets.setdefault(mode, {}).update(
+                delay_code=code, delay_ns=[round(row[middle] * 1e9, 4) for row in delay["tau_s"]],
+                vc2_coarse=vc2, vc2_inside=inside, tau_slope_ns_per_v=slope * 1e9)
+
+    # --------------------------------------------------------------------------
+    # Accumulators
+    # --------------------------------------------------------------------------
+
+    def pump_deck(self):
+        """The three accumulators with their pulse generator and bias, as in the top level.
+
+        Windows and DER come from PWL sources through kit inverters. A second
+        pulse generator drives a copy of each pump whose bias input is grounded,
+        which gives the charge that a pulse moves with no pump current. A 2 uA,
+        10 ns charge from an ideal source calibrates each capacitance.
+        """
+        pattern = PUMP_PULSES + "UUDD"
+        gear_on = PUMP_START + len(PUMP_PULSES) * T_REF - T_REF / 2
+        last = PUMP_START + (len(pattern) - 1) * T_REF + max(WINDOWS.values())
+        gear_off = last + 12e-9
+        stop = last + 50e-9
+        edge = 50e-12
+        fixed = {"VSS": 0, "EN": 1, "EN1": 1, "EN2": 1, "EN3": 1}
+        elements = fixture.top_elements()
+        body = [fixture.flat(PUMPS), fixture.levels(fixed), self.kit_cell(INVERTER),
+                "XPULSESR VDD VSS W1 W2 W4 EN1 EN2 EN3 P1R P2R P3R accpulse"]
+        for name, shift in WINDOWS.items():
+            points = ["0 {vdd}"]
+            for k in range(len(pattern)):
+                fall = PUMP_START + k * T_REF + shift
+                points += [f"{fall - 700e-12:.4e} {{vdd}}", f"{fall - 700e-12 + edge:.4e} 0",
+                           f"{fall - edge:.4e} 0", f"{fall:.4e} {{vdd}}"]
+            body += [f"V{name}IN {name.lower()}in 0 PWL({' '.join(points)})",
+                     f"X{name}DRV {name.lower()}in VSS VSS VDD VDD {name} {INVERTER}"]
+
+        # DER = 1 pulls VC down; the inverter flips the source
+        source = lambda direction: "{vdd}" if direction == "U" else "0"
+        points = [f"0 {source(pattern[0])}"]
+        for k in range(1, len(pattern)):
+            at = PUMP_START + k * T_REF - 4e-9
+            points += [f"{at:.4e} {source(pattern[k - 1])}", f"{at + edge:.4e} {source(pattern[k])}"]
+        for k in (1, 2, 3):
+            body += [f"VDER{k}IN der{k}in 0 PWL({' '.join(points)})",
+                     f"XDER{k}DRV der{k}in VSS VSS VDD VDD DER{k} {INVERTER}"]
+        body += [f"VGEAR GEAR 0 PWL(0 0 {gear_on:.4e} 0 {gear_on + edge:.4e} {{vdd}} {gear_off:.4e} {{vdd}} {gear_off + edge:.4e} 0)",
+                 f"VPRESET PRESET 0 PWL(0 {{vdd}} 5n {{vdd}} {5e-9 + edge:.4e} 0)"]
+        for k in (1, 2, 3):
+            body += [f"ICAL{k} 0 VC{k} PWL(0 0 40n 0 {40e-9 + edge:.4e} {PUMP_CAL_A} {40e-9 + PUMP_CAL_S:.4e} {PUMP_CAL_A} {40e-9 + PUMP_CAL_S + edge:.4e} 0)",
+                     unbiased_copy(elements[f"XACC{k}"], k)]
+        table = self.folder / "pumps.txt"
+        control = ["set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                   f"tran 1p {stop:.4e} 0 100p",
+                   f"wrdata {table} v(VC1) v(VC2) v(VC3) v(VC1R) v(VC2R) v(VC3R)"]
+        return self.deck("accumulator charge per pulse", "\n".join(body), "\n".join(control), PUMP_OPTIONS), pattern, stop
+
+    def measure_pumps(self):
+        deck, pattern, stop = self.pump_deck()
+        self.simulate("pumps", deck)
+        wave = spice.read_table(self.folder / "pumps.txt")
+        self.found["pumps"] = {f"acc{k}": pump_charges(wave["time"], wave[f"v(vc{k})"], wave[f"v(vc{k}r)"], pattern,
+                                                       PUMP_START + WINDOWS[window], T_REF)
+                               for k, window in ((1, "W1"), (2, "W4"), (3, "W2"))}
+
+    # --------------------------------------------------------------------------
+    # Injected ring: slope, realignment and lock range
+    # --------------------------------------------------------------------------
+
+    def injected_deck(self, mode, title, stop, edges, vreg, vc3, table, state=None):
+        p = self.presets[mode]
+        fixed = {"VSS": 0, "INJ_EN": 1} | fixture.code_bits("B", p["band"], 4)
+        # Only SOUT is measured, so the customer's clkbuf_16 at CLK_OUT is
+        # replaced by its pin capacitance (7.4 fF, kit Liberty at tt) beside the
+        # 150 fF route. The cell itself took 40 % of the run.
+        body = [fixture.flat(INJECTED), fixture.levels(fixed), fixture.reference("REF_CLK", edges, stop),
+                "CROUTE CLK_OUT 0 150f", "CLOADPIN CLK_OUT 0 7.4f",
+                f"VVREG VREG 0 {vreg}", f"VVC3 VC3 0 {vc3}", self.ring_start(state=state)]
+        control = ["set wr_singlescale", "set wr_vecnames", "set noaskquit",
+                   f"tran 5p {stop:.4e} 0 {T_REF / mode / STEPS_A_PERIOD:.3e}",
+                   f"wrdata {table} v(PULSE) v(SOUT) v(VC3) v(VREG)"]
+        return self.deck(title, "\n".join(body), "\n".join(control))
+
+    def injected_run(self, mode, name, stop, edges, vreg, vc3, state=None):
+        table = self.folder / f"{name}.txt"
+        self.simulate(name, self.injected_deck(mode, name.replace("_", " "), stop, edges, vreg, vc3, table, state))
+        wave = spice.read_table(table)
+        t = wave["time"]
+        pulses = edge_times(t, wave["v(pulse)"], self.vdd / 2, "rise")
+        sout = edge_times(t, wave["v(sout)"], self.vdd / 2, "rise")
+        return wave, pulses, sout
+
+    def locked_run(self, mode, name, stop, edges, vreg, vc3, states=None, judged=slice(2, None)):
+        """An injected run that must lock with E0 half a ring period after PULSE.
+
+        Where the first pulse meets the free ring near the border of the two
+        stable points, the ring can lock on the one with E0 at the pulse. The
+        run is then repeated from the flipped starting state. The lock point is
+        judged over the pulses in judged. Returns the wave, pulses, SOUT edges
+        and the starting state used.
+        """
+        p = self.presets[mode]
+        if states is None:
+            states = [p["ring_start"], RING_START_FLIPPED if p["ring_start"] == RING_START else RING_START]
+        runs = []
+        for state in states:
+            wave, pulses, sout = self.injected_run(mode, f"{name}_{state}", stop, edges, vreg, vc3, state)
+            first = [sout[sout > pulse][0] - pulse for pulse in pulses[judged] if np.any(sout > pulse)]
+            if not first:
+                continue
+            if np.median(first) > RIGHT_PHASE / target(mode):
+                return wave, pulses, sout, state
+            runs.append((float(np.median(first)), wave, pulses, sout, state))
+        if not runs:
+            raise SimulationError(f"{name}: the injected ring gave no SOUT edge after PULSE from {', '.join(states)}")
+        # Neither start reached the right phase: the later lock point is kept and reported
+        late = max(runs, key=lambda run: run[0])
+        self.phase_misses.append((mode, name, late[0] * target(mode)))
+        return late[1], late[2], late[3], late[4]
+
+    def find_slope_balance(self, mode):
+        """Ramps VC3 under injection and fits delta = (E2 - E0) - (E4 - E2) against it.
+
+        The N1-N2 switch has a second stable point half a ring period away. The
+        logic samples SOUT's polarity after injection and retries when it is
+        wrong; here the ring's starting state is flipped and the run repeated.
+        """
+        p = self.presets[mode]
+        start, stop = SLOPE_LOCK * T_REF, SLOPE_PERIODS * T_REF
+        edges = [T_REF * (k + 0.5) for k in range(SLOPE_PERIODS + 1)]
+        ramp = f"PWL(0 {SLOPE_SPAN[0]} {start:.4e} {SLOPE_SPAN[0]} {stop:.4e} {SLOPE_SPAN[1]})"
+        states = (RING_START, RING_START_FLIPPED)
+        if self.last_start == RING_START_FLIPPED:
+            states = states[::-1]
+        runs = []
+        for state in states:
+            wave, pulses, sout = self.injected_run(mode, f"slope{mode}_{state}", stop, edges, f"{p['vreg']:.6f}", ramp, state)
+            pulses = pulses[(pulses > start) & (pulses < stop - T_REF)]
+            if pulses.size < 5:
+                raise SimulationError(f"slope, mode {mode}: too few pulses")
+            first = np.array([sout[sout > pulse][0] - pulse for pulse in pulses if np.any(sout > pulse)])
+            runs.append((float(np.median(first)), wave, pulses, sout, state))
+            if np.median(first) > RIGHT_PHASE / target(mode):
+                break
+        else:
+            # Neither start reached the right phase: the later lock point is kept and reported
+            self.phase_misses.append((mode, "slope", max(run[0] for run in runs) * target(mode)))
+        lag, wave, pulses, sout, state = max(runs, key=lambda run: run[0])
+        p["pulse_to_e0_ps"] = lag * 1e12
+        p["ring_start"] = self.last_start = state
+        t = wave["time"]
+        deltas, vc3 = [], []
+        for pulse in pulses:
+            after = sout[sout > pulse][:5]
+            if after.size == 5:
+                deltas.append((after[2] - after[0]) - (after[4] - after[2]))
+                vc3.append(np.interp(pulse, t, wave["v(vc3)"]))
+        slope, offset, balance, balanced = slope_line(vc3, deltas)
+        p.update(vc3=balance, vc3_balanced=balanced, delta_fit_ps=[slope * 1e12, offset * 1e12],
+                 delta_span_ps=[round(min(deltas) * 1e12, 3), round(max(deltas) * 1e12, 3)])
+
+    def measure_beta(self, mode):
+        """Realignment fraction against phase error on the locked ring.
+
+        The reference is stepped by +e and back by -e for each error, so each
+        size is seen with both signs. The injected ring settles over ten or
+        more periods from its start, so every phase is taken against a second
+        run without steps, and each step lands before the ring has relocked
+        from the one before.
+        """
+        p = self.presets[mode]
+        shifts, steps = [], []
+        offset, k = 0.0, BETA_LOCK
+        for error in BETA_ERRORS:
+            for size in (error, -error):
+                offset += size
+                steps.append(k)
+                shifts += [offset] * BETA_SPACING
+                k += BETA_SPACING
+        periods = BETA_LOCK + len(shifts) + 1
+        stop = (periods + 0.5) * T_REF + 0.2e-9
+        edges = [T_REF * (k + 0.5) + (shifts[k - BETA_LOCK] if BETA_LOCK <= k < BETA_LOCK + len(shifts) else 0.0)
+                 for k in range(periods + 1)]
+        plain = [T_REF * (k + 0.5) for k in range(periods + 1)]
+        vreg, vc3 = f"{p['vreg']:.6f}", f"{p['vc3']:.6f}"
+        _, ref_pulses, ref_sout, state = self.locked_run(mode, f"beta{mode}_ref", stop, plain, vreg, vc3)
+        _, pulses, sout, _ = self.locked_run(mode, f"beta{mode}", stop, edges, vreg, vc3, states=[state])
+        if pulses.size < periods or ref_pulses.size < periods:
+            raise SimulationError(f"beta, mode {mode}: {min(pulses.size, ref_pulses.size)} pulses of {periods}")
+        pulses, ref_pulses = pulses[:periods], ref_pulses[:periods]
+        phases = injected_phases(pulses, sout, T_REF / mode)
+        ref_phases = injected_phases(ref_pulses, ref_sout, T_REF / mode)
+        errors, betas = realignment(pulses, phases, ref_pulses, ref_phases, steps)
+        # Beyond about an eighth of a ring period the pulse can push the ring
+        # away from lock (beta <= 0). The model's curve keeps the points that
+        # realign, and the whole curve is kept beside it.
+        order = np.argsort(errors)
+        errors, betas = errors[order], betas[order]
+        inside = (betas > 0) & (betas <= 1)
+        p["beta"] = {"error_s": [float(e) for e in errors[inside]], "beta": [float(b) for b in betas[inside]],
+                     "sign": "error > 0 is a late ring"}
+        p["beta_wide"] = {"error_s": [float(e) for e in errors], "beta": [float(b) for b in betas]}
+
+    def measure_lock_range(self, mode):
+        """Lock range from the realignment curve, and a hold at 2 % either side.
+
+        The largest realignment of the beta run bounds the offset that the ring
+        can hold. The hold run locks at the preset VREG, then steps VREG to a
+        2 % ring offset on the band's own curve and holds it for 12 periods.
+        """
+        p = self.presets[mode]
+        low, high = realignment_range(p["beta_wide"]["error_s"], p["beta_wide"]["beta"], T_REF)
+        p["lock_range"] = [low, high]
+        bands = self.found["bands"]
+        curve = np.polyfit(bands["vreg_v"], bands["freq_hz"][p["band"]], 2)
+        free = float(np.polyval(curve, p["vreg"]))
+        periods = HOLD_LOCK + HOLD_PERIODS
+        stop = (periods + 0.5) * T_REF + 0.2e-9
+        edges = [T_REF * (k + 0.5) for k in range(periods + 1)]
+        held = []
+        for side in (-1, 1):
+            goal = free * (1 + side * HOLD_OFFSET)
+            roots = [r.real for r in np.roots(curve - np.array([0, 0, goal])) if abs(r.imag) < 1e-9 and np.polyval(np.polyder(curve), r.real) > 0]
+            if not roots:
+                raise SimulationError(f"lock hold, mode {mode}: no VREG gives {goal / 1e6:.1f} MHz")
+            level = min(roots, key=lambda r: abs(r - p["vreg"]))
+            at = HOLD_LOCK * T_REF
+            vreg = f"PWL(0 {p['vreg']:.6f} {at:.4e} {p['vreg']:.6f} {at + 0.2e-9:.4e} {level:.6f})"
+            name = f"hold{mode}_{'low' if side < 0 else 'high'}"
+            _, pulses, sout, _ = self.locked_run(mode, name, stop, edges, vreg, f"{p['vc3']:.6f}", judged=slice(1, HOLD_LOCK))
+            pulses = pulses[:periods]
+            counts = counts_centred(pulses, sout, T_REF / mode, settled=(1, HOLD_LOCK))
+            phases = injected_phases(pulses, sout, T_REF / mode)[:-1]
+            held.append(holds(counts, phases, mode, HOLD_LOCK + 1))
+        p["lock_hold"] = held
+
+    # --------------------------------------------------------------------------
+    # Ring noise: ISF kicks and .noise at the cycle's bias points
+    # --------------------------------------------------------------------------
+
+    def measure_noise(self, mode=7):
+        """Impulse sensitivity of the free ring at a mode's band and VREG, and the noise current at N1.
+
+        Charge kicks into N1 are spaced four ring periods and a thirtieth apart,
+        so that they walk once through the cycle. Each kick's bias point (N1 to
+        N5 of the run without kicks) is then frozen, and .noise gives the
+        current that the devices on N1 put into a noiseless sense resistor.
+        """
+        p = self.presets[mode]
+        ring = T_REF / mode
+        spacing = 4 * ring + ring / NOISE_KICKS
+        kicks = [5e-9 + k * spacing for k in range(NOISE_KICKS)]
+        stop = kicks[-1] + 4.5 * ring
+        current = NOISE_CHARGE / 15e-12
+        points = ["0 0"]
+        for kick in kicks:
+            points += [f"{kick:.6e} 0", f"{kick + 5e-12:.6e} {current:.6e}", f"{kick + 15e-12:.6e} {current:.6e}", f"{kick + 20e-12:.6e} 0"]
+        fixed = {"VSS": 0, "INJ_EN": 0, "PULSE": 0, "VC3": p["vc3"]} | fixture.code_bits("B", p["band"], 4)
+        body = [fixture.flat(["XRING", "XBANK", "XSHIFT"]), fixture.levels(fixed), f"VVREG VREG 0 {p['vreg']:.6f}",
+                "IKICK 0 N1 PWL(0 0 1 0)", self.ring_start(state=RING_START)]
+        tables = [self.folder / "isf_free.txt", self.folder / "isf_kicked.txt"]
+        control = ["set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                   f"tran 1p {stop:.4e} 0 {ring / 200:.3e}", f"wrdata {tables[0]} v(N1) v(N2) v(N3) v(N4) v(N5)",
+                   f"alter @ikick[pwl] = [ {' '.join(points)} ]",
+                   f"tran 1p {stop:.4e} 0 {ring / 200:.3e}", f"wrdata {tables[1]} v(N1)"]
+        self.simulate("isf", self.deck("impulse sensitivity of the free ring", "\n".join(body), "\n".join(control)))
+        free, kicked = (spice.read_table(table) for table in tables)
+        level = p["vreg"] / 2
+        phases, shifts, order = isf_shifts(edge_times(free["time"], free["v(n1)"], level), edge_times(kicked["time"], kicked["v(n1)"], level),
+                                           kicks, ring)
+
+        # Noise current at N1 at each kick's bias point, white at 100 MHz and at 1 MHz for the flicker corner
+        bias = [[float(np.interp(kick, free["time"], free[f"v(n{node})"])) for node in range(1, 6)] for kick in np.array(kicks)[order]]
+        body = [fixture.flat(["XRING", "XBANK", "XSHIFT"]), fixture.levels(fixed), f"VVREG VREG 0 DC {p['vreg']:.6f} AC 1",
+                f"RSENSE N1 N1F {NOISE_SENSE} noisy=0", "VF1 N1F 0 0", "VF2 N2 0 0", "VF3 N3 0 0", "VF4 N4 0 0", "VF5 N5 0 0"]
+        control = ["set noaskquit"]
+        for k, levels in enumerate(bias):
+            control += [f"alter vf{node + 1} dc = {level:.6f}" for node, level in enumerate(levels)]
+            control += ["noise v(N1) vvreg dec 1 1e6 1e8"]
+        # Read and printed after the last analysis, because the solver's notes
+        # on stderr can otherwise split a printed line in the log.
+        for k in range(len(bias)):
+            control += [f"let white{k} = noise{2 * k + 1}.onoise_spectrum[2]", f"let flicker{k} = noise{2 * k + 1}.onoise_spectrum[0]",
+                        f"print white{k} flicker{k}"]
+        # KLU breaks .noise, so this deck keeps the default solver
+        found = spice.values(self.simulate("ring_noise", self.deck("noise current at N1 over the cycle", "\n".join(body), "\n".join(control),
+                                                                  "reltol=1e-4 abstol=1e-12 vntol=1e-6")))
+        white = np.array([found.get(f"white{k}", math.nan) for k in range(len(bias))]) ** 2 / NOISE_SENSE ** 2
+        flicker = np.array([found.get(f"flicker{k}", math.nan) for k in range(len(bias))]) ** 2 / NOISE_SENSE ** 2
+        if not (np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))) or np.any(white <= 0):
+            raise SimulationError("a bias point gave no noise current at N1")
+        weight = (shifts / NOISE_CHARGE) ** 2
+        corner = max(0.0, 1e6 * (float(np.sum(flicker * weight) / np.sum(white * weight)) - 1))
+        self.found["noise"] = {
+            "ring_isf": {"time_s": [float(v) for v in phases], "shift_s_per_c": [float(v) for v in shifts / NOISE_CHARGE],
+                         "nodes": 5, "mode": mode, "charge_c": NOISE_CHARGE},
+            "sources": {"ring_white_a2_hz": [float(v) for v in white], "ring_flicker_corner_hz": corner,
+                        "ring_1mhz_a2_hz": [float(v) for v in flicker]},
+            "missing": "delay-line and detector noise (line_sigma_s, pd_sigma_s), LDO and reference noise are not measured",
+            "estimate": "ISF from charge kicks and device noise from .noise at frozen bias points; an estimate",
+        }
+
+    # --------------------------------------------------------------------------
+    # Whole corner
+    # --------------------------------------------------------------------------
+
+    def run(self, modes=MODES, parts=PARTS, supply_state=()):
+        def wanted(part):
+            return part in parts
+
+        with self.timing("bands"):
+            self.measure_bands()
+        with self.timing("vrefc"):
+            self.measure_vrefc(max(modes))
+        with self.timing("presets"):
+            self.find_frequency_presets(modes)
+            for mode in supply_state:
+                self.supply_state(mode)
+        with self.timing("delay"):
+            self.measure_delay()
+            self.find_delay_code(modes)
+        if wanted("ldo"):
+            with self.timing("ldo"):
+                self.measure_ldo(max(modes))
+        if wanted("pumps"):
+            with self.timing("pumps"):
+                self.measure_pumps()
+        with self.timing("slope"):
+            for mode in modes:
+                self.find_slope_balance(mode)
+        if wanted("beta"):
+            with self.timing("beta"):
+                for mode in modes:
+                    self.measure_beta(mode)
+        # The lock range and the noise feed no other part, so a failure there
+        # is recorded and the bench goes on; it still exits non-zero.
+        if wanted("range"):
+            with self.timing("range"):
+                for mode in modes:
+                    self.deferred(f"lock range at N = {mode}", self.measure_lock_range, mode)
+        if wanted("noise"):
+            with self.timing("noise"):
+                self.deferred("ring noise", self.measure_noise, max(modes))
+        return self.measurements(modes)
+
+    def deferred(self, what, step, *arguments):
+        try:
+            step(*arguments)
+        except (SimulationError, MeasureError) as error:
+            self.failures.append(f"{what}: {error}")
+
+    def measurements(self, modes):
+        f = self.found
+        result = {"corner": self.setting.corner, "vdd": self.vdd, "temp": corner_temperature(self.setting)}
+        for key in ("bands", "vrefc", "fine_ratio", "pre_v", "ldo", "delay", "pumps"):
+            if key in f:
+                result[key] = f[key]
+        result["modes"] = {str(mode): mode_entry(self.presets[mode]) for mode in modes}
+        result["noise"] = f.get("noise", {"missing": "ring ISF and .noise at the cycle's bias points are not measured in this run"})
+        result["cpu_s"] = {part: round(seconds, 1) for part, seconds in self.cpu.items()}
+        if self.failures:
+            result["failures"] = list(self.failures)
+        if self.phase_misses:
+            result["phase_misses"] = [{"mode": mode, "run": name, "pulse_to_e0_periods": round(lag, 3)}
+                                      for mode, name, lag in self.phase_misses]
+        return result
+
+
+# ------------------------------------------------------------------------------
+# Accumulator charges from the pump waveform
+# ------------------------------------------------------------------------------
+
+def pump_charges(time, vc, vc_unbiased, pattern, first, period, cal_charge=PUMP_CAL_A * PUMP_CAL_S):
+    """Charge per pulse of one accumulator from its VC waveform.
+
+    first is the window edge of the first pulse, and VC is sampled 1.5 ns
+    before each pulse and after the last. pattern holds 'U' and 'D', its last
+    four in the acquisition gear, of which the first also carries the gear's
+    own switching and is left out. The capacitance comes from the calibration
+    charge between 40 and 50 ns. Leakage, positive where it discharges VC, is
+    the drift over 15 to 35 ns in the tracking gear before any pulse. The
+    drift 3 to 11 ns after the last pulse, with the gear still on, is given
+    apart (gear_drift_a), because it holds the pump's settling as well.
+
+    The residual is the part of a step common to up and down pulses, so that a
+    pulse moves up_c + residual_c up or down_c - residual_c down. A pump with
+    its bias input grounded (vc_unbiased) also floats its current-source nodes,
+    whose charge then lands on VC, so its steps are given apart as an upper
+    bound and do not enter the model's steps.
+    """
+    time = _times(time, 8, "time")
+    vc, vc_unbiased = np.asarray(vc, dtype=float), np.asarray(vc_unbiased, dtype=float)
+    if vc.shape != time.shape or vc_unbiased.shape != time.shape or not (np.all(np.isfinite(vc)) and np.all(np.isfinite(vc_unbiased))):
+        raise MeasureError("the pump waveform is garbled")
+    if set(pattern) - {"U", "D"} or len(pattern) < 8:
+        raise MeasureError("the pulse pattern must hold U and D")
+    last = first + (len(pattern) - 1) * period
+    if time[-1] < last + 48e-9 or time[0] > 15e-9:
+        raise MeasureError("the pump waveform does not span the run")
+
+    def at(wave, when):
+        return float(np.interp(when, time, wave))
+
+    def leak(start, stop):
+        return -cap * (at(vc, stop) - at(vc, start)) / (stop - start)
+
+    drift = (at(vc, 35e-9) - at(vc, 15e-9)) / 20e-9
+    cap = cal_charge / (at(vc, 55e-9) - at(vc, 35e-9) - drift * 20e-9)
+    if not 0 < cap < 1e-9:
+        raise MeasureError(f"capacitance {cap:.3g} F is not plausible")
+    leak = -cap * drift
+    gear_drift = -cap * (at(vc, last + 11e-9) - at(vc, last + 3e-9)) / 8e-9
+    samples = [first + k * period - 1.5e-9 for k in range(len(pattern) + 1)]
+    gear = len(pattern) - 4
+    steps = np.diff([at(vc, s) for s in samples]) * cap + leak * period
+    unbiased = np.diff([at(vc_unbiased, s) for s in samples]) * cap
+
+    up = [steps[k] for k in range(gear) if pattern[k] == "U"]
+    down = [-steps[k] for k in range(gear) if pattern[k] == "D"]
+    gear_up = [steps[k] for k in range(gear + 1, len(pattern)) if pattern[k] == "U"]
+    gear_down = [-steps[k] for k in range(gear + 1, len(pattern)) if pattern[k] == "D"]
+    if not (up and down and gear_up and gear_down):
+        raise MeasureError("the pattern needs up and down pulses in both gears")
+    if min(up + down + gear_up + gear_down) <= 0:
+        raise MeasureError("a pulse moved VC the wrong way")
+    step_up, step_down = float(np.mean(up)), float(np.mean(down))
+    residual = (step_up - step_down) / 2
+    return {"up_c": step_up - residual, "down_c": step_down + residual,
+            "gear_up_c": float(np.mean(gear_up)) - residual, "gear_down_c": float(np.mean(gear_down)) + residual,
+            "residual_c": residual, "leak_a": leak, "cap_f": float(cap),
+            "step_up_c": step_up, "step_down_c": step_down,
+            "gear_step_up_c": float(np.mean(gear_up)), "gear_step_down_c": float(np.mean(gear_down)),
+            "gear_drift_a": gear_drift, "unbiased_residual_c": float(np.mean(unbiased[:gear])),
+            "up_spread_c": float(np.ptp(up)), "down_spread_c": float(np.ptp(down))}
+
+
+def unbiased_copy(line, k):
+    """The top level's line of ACC k with its own pulse, output and a grounded bias input."""
+    tokens = line.split()
+    nodes = {f"P{k}": f"P{k}R", "IBIAS": "VSS", f"VC{k}": f"VC{k}R"}
+    if tokens[0].upper() != f"XACC{k}" or not set(nodes) <= {token.upper() for token in tokens}:
+        raise SimulationError(f"the top level's XACC{k} does not connect P{k}, IBIAS and VC{k}")
+    return " ".join([f"XACC{k}R"] + [nodes.get(token.upper(), token) for token in tokens[1:]])
+
+
+# ------------------------------------------------------------------------------
+# Output records
+# ------------------------------------------------------------------------------
+
+def corner_temperature(setting):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    match = re.search(r"(?m)^\.temp\s+(\S+)", setting.header.read_text())
+    if not match:
+        raise SimulationError(f"{setting.header} gives no temperature")
+    return float(match[1])
+
+
+def mode_entry(p):
+    entry = {
+        "band": p["band"], "vrefc": p["vrefc"], "vreg_v": p["vreg"], "vc1_v": p["vc1"],
+        "fine_gain_hz_per_v": p["fine_gain_mhz_per_v"] * 1e6, "kt_s_per_v": p["kt_ps_per_v"] * 1e-12,
+        "free_run_hz": p["free_run_mhz"] * 1e6, "dl_code": p["delay_code"], "vc2_v": p["vc2_coarse"],
+        "tau_slope_s_per_v": p["tau_slope_ns_per_v"] * 1e-9, "vc3_v": p["vc3"],
+        "delta_slope_s_per_v": p["delta_fit_ps"][0] * 1e-12,
+        "delta_s": p["delta_fit_ps"][0] * 1e-12 * p["vc3"] + p["delta_fit_ps"][1] * 1e-12,
+        "vc3_balanced": p["vc3_balanced"], "ring_start": p["ring_start"], "pulse_to_e0_s": p["pulse_to_e0_ps"] * 1e-12,
+    }
+    for key in ("beta", "beta_wide", "lock_range", "lock_hold", "supply_state"):
+        if key in p:
+            entry[key] = p[key]
+    return entry
+
+
+def measure(setting, modes=MODES, parts=PARTS, supply_state=()):
+    """The measurements of one corner, as the model reads them."""
+    return Blocks(setting).run(modes, parts, supply_state)
+
+
+def presets(setting, mode=7):
+    """Presets of the whole transistor loop at one mode, with the keys of the loop bench."""
+    blocks = Blocks(setting)
+    blocks.run((mode,), parts=("presets",), supply_state=(mode,))
+    result = dict(blocks.presets[mode])
+    result["cpu_s"] = sum(blocks.cpu.values())
+    return result

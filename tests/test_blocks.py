@@ -1,0 +1,398 @@
+# ==============================================================================
+# test_blocks.py  figures of the block measurements
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from mazurka import blocks
+from mazurka.measure import MeasureError
+from mazurka.spice import SimulationError
+
+T_REF = 10e-9
+
+
+# ------------------------------------------------------------------------------
+# K_T from three VREG points
+# ------------------------------------------------------------------------------
+
+def parabola(vreg):
+    return 1e9 * (0.2 * vreg ** 2 + 1.0 * vreg - 0.8)
+
+
+def test_ring_fit_known_answer():
+    vreg = [1.0, 1.225, 1.45]
+    level, slope, kt = blocks.ring_fit(vreg, [parabola(v) for v in vreg], 700e6)
+    assert parabola(level) == pytest.approx(700e6, rel=1e-9)
+    assert slope == pytest.approx(1e9 * (0.4 * level + 1.0), rel=1e-9)
+    assert kt == pytest.approx(slope / 700e6 ** 2, rel=1e-9)
+    assert kt > 0
+
+
+def test_ring_fit_either_order():
+    vreg = [1.45, 1.0, 1.225]
+    forward = blocks.ring_fit(sorted(vreg), [parabola(v) for v in sorted(vreg)], 600e6)
+    shuffled = blocks.ring_fit(vreg, [parabola(v) for v in vreg], 600e6)
+    assert shuffled == pytest.approx(forward, rel=1e-12)
+
+
+def test_ring_fit_rejects_garbled_points():
+    with pytest.raises(MeasureError):
+        blocks.ring_fit([1.0, 1.225, 1.45], [700e6, 650e6, 800e6], 700e6)
+    with pytest.raises(MeasureError):
+        blocks.ring_fit([1.0, 1.225, 1.45], [700e6, math.nan, 800e6], 700e6)
+    with pytest.raises(MeasureError):
+        blocks.ring_fit([1.0, 1.225], [600e6, 700e6], 650e6)
+    with pytest.raises(MeasureError):
+        blocks.ring_fit([1.0, 1.0, 1.45], [600e6, 610e6, 800e6], 650e6)
+
+
+def test_choose_band_prefers_middle_of_window():
+    vreg = [1.0, 1.225, 1.45]
+    scales = [1.4, 1.2, 1.0, 0.8]
+    table = [[scale * parabola(v) for v in vreg] for scale in scales]
+    target = table[2][1]
+    assert blocks.choose_band(table, target) == 2
+    assert blocks.choose_band(table[::-1], target) == 1
+    with pytest.raises(MeasureError):
+        blocks.choose_band(table, 10 * target)
+
+
+# ------------------------------------------------------------------------------
+# Realignment fraction from edges
+# ------------------------------------------------------------------------------
+
+def injected_edges(shifts, beta_late, beta_early, ratio=7, locked=0.8e-9, drift=2e-12):
+    """Pulses and SOUT edges of a ring that removes beta of each phase error.
+
+    A slow settling of drift per period, common to every run, rides on the phase.
+    """
+    ring = T_REF / ratio
+    pulses = np.array([(k + 0.5) * T_REF + shift for k, shift in enumerate(shifts)])
+    moved = [0.0]
+    for k in range(1, pulses.size):
+        error = moved[-1] - (pulses[k] - pulses[k - 1] - T_REF)
+        beta = beta_late if error > 0 else beta_early
+        moved.append((1 - beta) * error)
+    phases = locked + drift * np.arange(pulses.size) + np.array(moved)
+    edges = [pulse + phase + j * ring for pulse, phase in zip(pulses, phases) for j in range(ratio)]
+    return pulses, np.array(edges), phases
+
+
+def stepped_and_plain(shifts, beta_late, beta_early):
+    pulses, sout, _ = injected_edges(shifts, beta_late, beta_early)
+    ref_pulses, ref_sout, _ = injected_edges([0] * len(shifts), beta_late, beta_early)
+    phases = blocks.injected_phases(pulses, sout, T_REF / 7)
+    ref_phases = blocks.injected_phases(ref_pulses, ref_sout, T_REF / 7)
+    return pulses, phases, ref_pulses, ref_phases
+
+
+def test_injected_phases_known_answer():
+    shifts = [0, 0, 0, 30e-12, 30e-12, 30e-12]
+    pulses, sout, phases = injected_edges(shifts, 0.5, 0.5)
+    found = blocks.injected_phases(pulses, sout, T_REF / 7)
+    assert np.allclose(found[:-1], phases[:-1], atol=1e-15)
+
+
+def test_realignment_sign_and_size():
+    # The reference steps later by 60 ps at pulse 4 (ring early), then back (ring late)
+    shifts = [0, 0, 0, 0, 60e-12, 60e-12, 60e-12, 0, 0, 0]
+    runs = stepped_and_plain(shifts, beta_late=0.3, beta_early=0.7)
+    errors, betas = blocks.realignment(*runs, steps=[4, 7])
+    assert errors[0] == pytest.approx(-60e-12, abs=1e-15)
+    assert betas[0] == pytest.approx(0.7, abs=1e-6)
+    assert errors[1] > 0
+    assert betas[1] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_realignment_uses_the_residual_before_a_step():
+    # The second step lands before the ring has relocked from the first
+    shifts = [0, 0, 0, 0, 100e-12, 0, 0, 0]
+    runs = stepped_and_plain(shifts, beta_late=0.4, beta_early=0.4)
+    errors, betas = blocks.realignment(*runs, steps=[4, 5])
+    assert errors == pytest.approx([-100e-12, 40e-12], abs=1e-15)
+    assert betas == pytest.approx([0.4, 0.4], abs=1e-6)
+
+
+def test_realignment_rejects_garbled_input():
+    shifts = [0, 0, 0, 0, 60e-12, 60e-12]
+    pulses, phases, ref_pulses, ref_phases = stepped_and_plain(shifts, 0.5, 0.5)
+    with pytest.raises(MeasureError):
+        blocks.realignment(pulses, phases[:-1], ref_pulses, ref_phases, steps=[4])
+    with pytest.raises(MeasureError):
+        blocks.realignment(pulses, phases, ref_pulses, ref_phases, steps=[2])
+    broken = phases.copy()
+    broken[3] = math.nan
+    with pytest.raises(MeasureError):
+        blocks.realignment(pulses, broken, ref_pulses, ref_phases, steps=[4])
+    with pytest.raises(MeasureError):
+        blocks.injected_phases(pulses[::-1], np.sort(pulses), T_REF / 7)
+
+
+# ------------------------------------------------------------------------------
+# Lock range decision
+# ------------------------------------------------------------------------------
+
+def test_counts_centred_with_an_edge_at_the_reference():
+    ratio, ring = 7, T_REF / 7
+    reference = np.arange(8) * T_REF
+    # The output phase sits 0.5 ps after each reference edge
+    output = np.array([r + 0.5e-12 + j * ring for r in reference for j in range(ratio)])
+    output[7 * 5] -= 1e-12   # one edge crosses to before its reference edge
+    counts = blocks.counts_centred(reference, output, ring)
+    assert np.all(counts == ratio)
+
+
+def settling(first_step, factor, periods=12, start=4, locked=0.8e-9):
+    steps = first_step * factor ** np.arange(periods)
+    return np.concatenate((np.full(start, locked), locked + np.cumsum(steps)))
+
+
+def test_holds_known_answer():
+    phases = settling(40e-12, 0.8)
+    counts = np.full(phases.size, 7)
+    assert blocks.holds(counts, phases, 7, start=4)
+    slipping = settling(40e-12, 1.05)
+    assert not blocks.holds(counts, slipping, 7, start=4)
+
+
+def test_holds_either_direction():
+    counts = np.full(16, 5)
+    assert blocks.holds(counts, 2 * 0.8e-9 - settling(40e-12, 0.8), 5, start=4)
+    assert not blocks.holds(counts, 2 * 0.8e-9 - settling(40e-12, 1.0), 5, start=4)
+
+
+def test_holds_fails_on_a_count_slip():
+    phases = settling(40e-12, 0.8)
+    counts = np.full(phases.size, 7)
+    counts[10] = 8
+    assert not blocks.holds(counts, phases, 7, start=4)
+
+
+def test_holds_rejects_garbled_runs():
+    phases = settling(40e-12, 0.8)
+    counts = np.full(phases.size, 7)
+    with pytest.raises(MeasureError):
+        blocks.holds(counts[:-1], phases, 7, start=4)
+    early = counts.copy()
+    early[2] = 6
+    with pytest.raises(MeasureError):
+        blocks.holds(early, phases, 7, start=4)
+    with pytest.raises(MeasureError):
+        blocks.holds(counts, phases, 7, start=phases.size - 2)
+
+
+def test_realignment_range_sides():
+    errors = np.array([-350e-12, -100e-12, -10e-12, 10e-12, 100e-12, 350e-12])
+    betas = np.array([0.30, 0.45, 0.5, 0.6, 0.55, 0.20])
+    low, high = blocks.realignment_range(errors, betas, T_REF)
+    assert high == pytest.approx(0.30 * 350e-12 / T_REF)
+    assert low == pytest.approx(-0.20 * 350e-12 / T_REF)
+    low, high = blocks.realignment_range(-errors, betas, T_REF)
+    assert high == pytest.approx(0.20 * 350e-12 / T_REF)
+    assert low == pytest.approx(-0.30 * 350e-12 / T_REF)
+    with pytest.raises(MeasureError):
+        blocks.realignment_range(np.abs(errors), betas, T_REF)
+
+
+# ------------------------------------------------------------------------------
+# LDO step response
+# ------------------------------------------------------------------------------
+
+def test_step_fit_known_answer():
+    time = np.linspace(0, 200e-9, 400)
+    response = 0.15 * 4e-3 * np.where(time > 5e-9, 1 - np.exp(-(time - 5e-9) / 20e-9), 0)
+    gain, tau, delay = blocks.step_fit(time, response, 4e-3)
+    assert gain == pytest.approx(0.15, rel=0.02)
+    assert tau == pytest.approx(20e-9, rel=0.05)
+    assert delay == pytest.approx(5e-9, abs=1e-9)
+
+
+def test_step_fit_follows_the_step_sign():
+    time = np.linspace(0, 200e-9, 400)
+    response = 0.15 * 4e-3 * (1 - np.exp(-time / 20e-9))
+    gain, _, _ = blocks.step_fit(time, response, -4e-3)
+    assert gain == pytest.approx(-0.15, rel=0.02)
+
+
+def test_step_fit_rejects_garbled_input():
+    time = np.linspace(0, 200e-9, 400)
+    with pytest.raises(MeasureError):
+        blocks.step_fit(time, np.sin(time / 5e-9), 4e-3)
+    with pytest.raises(MeasureError):
+        blocks.step_fit(time, np.full(time.size, math.nan), 4e-3)
+    with pytest.raises(MeasureError):
+        blocks.step_fit(time[::-1], np.ones(time.size), 4e-3)
+    with pytest.raises(MeasureError):
+        blocks.step_fit(time, np.ones(time.size), 0.0)
+
+
+def test_period_average_removes_ripple():
+    period = 1 / 700e6
+    time = np.linspace(0, 100e-9, 20001)
+    value = 1.2 + 5e-3 * np.sin(2 * np.pi * time / period)
+    grid, mean = blocks.period_average(time, value, period)
+    assert np.allclose(mean, 1.2, atol=2e-6)
+    with pytest.raises(MeasureError):
+        blocks.period_average(time[:10], value[:10], period)
+
+
+# ------------------------------------------------------------------------------
+# Accumulator charges
+# ------------------------------------------------------------------------------
+
+def pump_wave(up, down, gear_up, gear_down, residual, leak, cap=10e-12, pattern="UUUUDDDDUUDD", first=60e-9):
+    """VC of a pump: leak discharges, each pulse lands 0.5 ns after its window edge."""
+    stop = first + (len(pattern) - 1) * T_REF + 50e-9
+    time = np.linspace(0, stop, 200001)
+    charge = -leak * time + 20e-15 * np.clip((time - 40e-9) / 10e-9, 0, 1)
+    unbiased = np.zeros_like(time)
+    for k, direction in enumerate(pattern):
+        gear = k >= len(pattern) - 4
+        size = (gear_up if gear else up) if direction == "U" else -(gear_down if gear else down)
+        charge += (size + residual) * (time >= first + k * T_REF + 0.5e-9)
+        unbiased += 2 * residual * (time >= first + k * T_REF + 0.5e-9)
+    return time, 0.9 + charge / cap, 0.9 + unbiased / cap, pattern, first
+
+
+def test_pump_charges_known_answer():
+    time, vc, unbiased, pattern, first = pump_wave(0.9e-15, 0.9e-15, 7.2e-15, 7.2e-15, 0.1e-15, 2e-12)
+    found = blocks.pump_charges(time, vc, unbiased, pattern, first, T_REF)
+    assert found["cap_f"] == pytest.approx(10e-12, rel=1e-3)
+    assert found["step_up_c"] == pytest.approx(1.0e-15, rel=1e-2)
+    assert found["step_down_c"] == pytest.approx(0.8e-15, rel=1e-2)
+    assert found["residual_c"] == pytest.approx(0.1e-15, rel=2e-2)
+    assert found["up_c"] == pytest.approx(0.9e-15, rel=1e-2)
+    assert found["down_c"] == pytest.approx(0.9e-15, rel=1e-2)
+    assert found["gear_up_c"] == pytest.approx(7.2e-15, rel=1e-2)
+    assert found["gear_down_c"] == pytest.approx(7.2e-15, rel=1e-2)
+    assert found["leak_a"] == pytest.approx(2e-12, rel=1e-2)
+    assert found["unbiased_residual_c"] == pytest.approx(0.2e-15, rel=1e-2)
+
+
+def test_pump_charges_unequal_steps_both_ways():
+    time, vc, unbiased, pattern, first = pump_wave(0.7e-15, 1.1e-15, 6e-15, 9e-15, 0.0, 0.0)
+    found = blocks.pump_charges(time, vc, unbiased, pattern, first, T_REF)
+    assert found["step_up_c"] == pytest.approx(0.7e-15, rel=1e-2)
+    assert found["step_down_c"] == pytest.approx(1.1e-15, rel=1e-2)
+    assert found["residual_c"] == pytest.approx(-0.2e-15, rel=2e-2)
+    time, vc, unbiased, pattern, first = pump_wave(1.1e-15, 0.7e-15, 9e-15, 6e-15, 0.0, 0.0)
+    found = blocks.pump_charges(time, vc, unbiased, pattern, first, T_REF)
+    assert found["residual_c"] == pytest.approx(0.2e-15, rel=2e-2)
+    assert found["gear_step_up_c"] == pytest.approx(9e-15, rel=1e-2)
+
+
+def test_pump_charges_swapped_directions_fail():
+    time, vc, unbiased, pattern, first = pump_wave(0.8e-15, 1.0e-15, 6.4e-15, 8.0e-15, 0.0, 0.0)
+    flipped = pattern.translate(str.maketrans("UD", "DU"))
+    with pytest.raises(MeasureError):
+        blocks.pump_charges(time, vc, unbiased, flipped, first, T_REF)
+
+
+def test_pump_charges_rejects_garbled_input():
+    time, vc, unbiased, pattern, first = pump_wave(0.8e-15, 1.0e-15, 6.4e-15, 8.0e-15, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.pump_charges(time[:1000], vc[:1000], unbiased[:1000], pattern, first, T_REF)
+    broken = vc.copy()
+    broken[500] = math.nan
+    with pytest.raises(MeasureError):
+        blocks.pump_charges(time, broken, unbiased, pattern, first, T_REF)
+    with pytest.raises(MeasureError):
+        blocks.pump_charges(time, vc, unbiased, "UUXXDDDD", first, T_REF)
+
+
+# ------------------------------------------------------------------------------
+# Tables and fits
+# ------------------------------------------------------------------------------
+
+def test_supply_line_replaces_false_points():
+    raw = 1.0 + 0.007 * np.arange(64)
+    raw[10] = 1.75
+    table, false_points = blocks.supply_line(raw)
+    assert false_points == 1
+    assert table[10] == pytest.approx(1.07, abs=1e-6)
+    with pytest.raises(SimulationError):
+        blocks.supply_line(1.5 - 0.007 * np.arange(64))
+
+
+def test_delay_point_and_slope():
+    vc2 = [0.5, 0.9, 1.3]
+    taus = [3.4e-9, 2.9e-9, 2.6e-9]
+    level, slope, inside = blocks.delay_point(vc2, taus, 2.857e-9)
+    fit = np.polyfit(vc2, taus, 2)
+    assert np.polyval(fit, level) == pytest.approx(2.857e-9, rel=1e-9)
+    assert slope < 0 and inside
+    with pytest.raises(MeasureError):
+        blocks.delay_point(vc2, taus[::-1], 2.857e-9)
+
+
+def test_slope_line_zero_and_sign():
+    vc3 = np.linspace(0.4, 1.4, 10)
+    deltas = -2e-12 * (vc3 - 0.9)
+    slope, offset, balance, balanced = blocks.slope_line(vc3, deltas)
+    assert slope == pytest.approx(-2e-12)
+    assert balance == pytest.approx(0.9)
+    assert balanced
+    _, _, balance, balanced = blocks.slope_line(vc3, 1e-12 + 0.1e-12 * vc3)
+    assert not balanced and balance == pytest.approx(0.4)
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity from kicked edges
+# ------------------------------------------------------------------------------
+
+def kicked_ring(sensitivity, kicks=12, ring=T_REF / 7):
+    spacing = 4 * ring + ring / kicks
+    times = 1e-9 + spacing * np.arange(kicks)
+    free = 0.2e-9 + ring * np.arange(int((times[-1] + 5 * ring) / ring))
+    moved = np.zeros_like(free)
+    for kick in times:
+        phase = kick - free[free <= kick][-1]
+        moved[free > kick + 0.5 * ring] += sensitivity(phase / ring)
+    return free, free + moved, times, ring
+
+
+def test_isf_shifts_known_answer():
+    free, kicked, times, ring = kicked_ring(lambda x: -2e-12 * np.sin(2 * np.pi * x))
+    phases, shifts, order = blocks.isf_shifts(free, kicked, times, ring)
+    assert np.all(np.diff(phases) > 0)
+    assert shifts == pytest.approx(-2e-12 * np.sin(2 * np.pi * phases / ring), abs=1e-16)
+
+
+def test_isf_shifts_keep_their_sign():
+    free, kicked, times, ring = kicked_ring(lambda x: 1e-12 + 0 * x)
+    _, shifts, _ = blocks.isf_shifts(free, kicked, times, ring)
+    assert np.all(shifts == pytest.approx(1e-12))
+    _, shifts, _ = blocks.isf_shifts(kicked, free, times, ring)
+    assert np.all(shifts < 0)
+
+
+def test_isf_shifts_reject_a_slipped_ring():
+    free, kicked, times, ring = kicked_ring(lambda x: 1e-12 + 0 * x)
+    with pytest.raises(MeasureError):
+        blocks.isf_shifts(free, kicked[:-3], times, ring)
+    with pytest.raises(MeasureError):
+        blocks.isf_shifts(free, kicked, times[::-1], ring)
+
+
+def test_fine_ratio_sets_a_false_point_aside():
+    vc1 = np.arange(0.5, 1.3001, 0.01)
+    vreg = 1.2 + 0.123 * (vc1 - 0.9)
+    vreg[36] = 3.4e-4
+    ratio, false_points = blocks.fine_ratio(vc1, vreg, 0.9)
+    assert ratio == pytest.approx(0.123, rel=1e-6)
+    assert false_points == 1
+    with pytest.raises(MeasureError):
+        blocks.fine_ratio(vc1, 1.2 - 0.123 * (vc1 - 0.9), 0.9)
+    with pytest.raises(MeasureError):
+        blocks.fine_ratio(vc1[::-1], vreg[::-1], 0.9)
+
+
+def test_unbiased_copy_rewires_its_own_nodes():
+    line = "XACC2    VDD VSS DER2 P2 GEAR PRESET PRE2 IBIAS VC2             acc ratio={acc2_ratio}"
+    copy = blocks.unbiased_copy(line, 2)
+    assert copy.split() == ["XACC2R", "VDD", "VSS", "DER2", "P2R", "GEAR", "PRESET", "PRE2", "VSS", "VC2R", "acc",
+                            "ratio={acc2_ratio}"]
+    with pytest.raises(SimulationError):
+        blocks.unbiased_copy(line.replace("IBIAS", "IB2"), 2)
