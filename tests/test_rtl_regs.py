@@ -34,7 +34,7 @@ def state(value):
 def test_reset_values_read_back(reads):
     assert reads["reset_ctrl"] == registers.reset_data("ctrl")
     assert reads["reset_mode"] == 7
-    assert reads["reset_m2"] == 16
+    assert reads["reset_m2"] == registers.reset("m2")
     assert reads["reset_m3"] == 32
     assert reads["reset_der2_window"] == 100
     assert reads["reset_status"] == 0
@@ -55,7 +55,7 @@ def test_legal_mode_restarts_at_power_up(reads):
 
 
 def test_zero_ratios_are_rejected(reads):
-    assert reads["m2_after_0"] == 16
+    assert reads["m2_after_0"] == registers.reset("m2")
     assert reads["m2_after_64"] == 64
     assert reads["m3_after_0"] == 32
     assert reads["m3_after_128"] == 128

@@ -136,6 +136,15 @@ module rtl_sequence_tb;
 
         #22000 rst_n = 1'b1;
         repeat (5) @(posedge clk);
+
+        // The behavioural ring's ACC2 step was sized for an update every 16 periods
+        @(negedge clk);
+        reg_addr  = 4'h2;
+        reg_wdata = 8'd16;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we    = 1'b0;
+
         if (ratio != 7) begin
             @(negedge clk);
             reg_addr  = 4'h1;
