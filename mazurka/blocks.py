@@ -27,7 +27,7 @@ TOLERANCES     = "klu reltol=1e-4 abstol=1e-12 vntol=1e-6 xtrtol=7"
 PUMP_OPTIONS   = "klu reltol=3e-5 abstol=1e-12 vntol=1e-6"
 RING_START         = "low"                # ring state at t = 0: N1 low, N2 high
 RING_START_FLIPPED = "high"
-RIGHT_PHASE        = 0.3                  # least PULSE-to-E0 delay of the right lock point, in ring periods
+RIGHT_PHASE        = 0.5                  # least PULSE-to-E0 delay of the right lock point, in ring periods
 
 SLOPE_SPAN     = (0.4, 1.4)
 SLOPE_PERIODS  = 16
