@@ -630,7 +630,6 @@ class Blocks:
         """
         p = self.presets[mode]
         deck = self.free_run_deck([(p["band"], p["vrefc"], p["vc1"])], vreg=p["vreg"])
-        deck = deck.replace(".options method=trap ", ".options method=trap gminsteps=0 ", 1)
         log = self.simulate(f"supply_nodes{mode}", deck.split("\ntran ")[0] + "\nop\nprint all\nquit\n.endc\n.end\n")
         nodes = []
         for name in re.findall(r"(?m)^(\S+)\s+=\s+[-+]?\d\.\d+e[-+]\d+\s*$", log):
