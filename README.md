@@ -1,81 +1,103 @@
 # mazurka-clock
 
-mazurka-clock is an injection-locked clock multiplier (ILCM) on SKY130 for the transmit side of a die-to-die link. It multiplies a 100 MHz CMOS reference by 5, 6 or 7 and forwards a 500, 600 or 700 MHz clock from a 1.8 V supply. Each rising reference edge becomes a narrow pulse that drives an NMOS switch between two opposite-phase nodes of a five-stage inverter ring, so the ring is realigned to the reference once per period. A triple-point calibrator (frequency, phase offset and slope) keeps the free-running ring period at one Nth of the reference period, so the realignment, and with it the reference spur, stays small.
+mazurka-clock is an injection-locked clock multiplier (ILCM) on SKY130 for the transmit side of a die-to-die link. It multiplies a 100 MHz CMOS reference by 5, 6 or 7 and forwards a 500, 600 or 700 MHz clock from a 1.8 V supply. Each rising reference edge becomes a narrow pulse that drives an NMOS switch between two opposite-phase nodes of a five-stage inverter ring, so the ring is realigned to the reference once per period. A triple-point calibrator (frequency, phase offset and slope) keeps the free-running ring period at one Nth of the reference period, so the realignment, and with it the reference spur, stays small. Reference-domain logic starts the multiplier, searches its band and coarse supply code, trims the delay line, acquires lock and tracks drift.
 
 ## 1. Block diagram
 
-Blocks in capitals run at the ring rate and are transistors. The reference-domain logic that sets their codes is not built yet.
+Blocks in capitals run at the ring rate and are transistors. The logic runs at the reference rate and is SystemVerilog.
 
 ```
-REF_CLK > REFBUF > PULSEGEN ─ PULSE ─┬─> RING (5 lvt inverters on VREG, N1-N2 injection switch, slope from VC3)
-                                     │      ▲ VREG           │ N5
-           VREFDAC ─ VREFC ─> LDO ───┘      │ BANDBANK       LVLSHIFT ─ SOUT ─┬─> OUTBUF > CLK_OUT
-                         VC1 ─┘                                               ├─> VCDL ─ SVCDL ─> BBPD ─ PD
-                                     EDGESEL (E0..E4 windows) <─ PULSE, SOUT  ├─> DIV16
-                                     3 x DFF on PD ─> DER1 DER2 DER3          │
-                                     ACCPULSE ─> ACC1 ─> VC1, ACC2 ─> VC2 (VCDL), ACC3 ─> VC3 (RING)
+REF_CLK > REFBUF ─ REFB ─┬─> PULSEGEN ─ PULSE ─┬─> RING (5 lvt inverters on VREG, N1-N2 injection switch, slope control from VC3)
+                         │                     │      ▲ VREG          │ N5
+                         │    BIAS (bandgap) ─ VREF ─> VREFDAC ─ VREFC ─> LDO <─ VC1      LVLSHIFT ─ SOUT ─┬─> OUTBUF > CLK_OUT
+                         │                     │                        BANDBANK <─ band                  ├─> VCDL (own rail) ─ SVCDL ─> BBPD ─ PD
+                         │                     ├─> POLSENSE <─ SOUT ─ POL                                 ├─> DIV16 ─ DIV_Q
+                         │                     └─> EDGESEL <─ SOUT: windows at E1, E2, E4; 3 x DFF on PD ─> DER1 DER3 DER2
+                         │                         ACCPULSE (EN1 EN2 EN3) ─> ACC1 ─> VC1, ACC2 ─> VC2 (VCDL), ACC3 ─> VC3 (RING)
+                         └─> LOGIC (rtl/): sequencer, delay-line trim, band search, FLL on VREFC, lock and loss of lock,
+                             pulse gating of ACC2 and ACC3, two-flop synchronisers on DER1-3 and POL, DIV16 counter, registers
 ```
 
-Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junction areas and estimated wire loads. `circuits/ilcm.spice` connects them and is included by the benches. Behavioural stand-ins for bring-up are kept in `behavioural/` and are never part of a signed-off netlist.
+Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junction areas and estimated wire loads. `circuits/ilcm.spice` connects them and is included by the benches. The register map is generated from `regs/registers.toml` into the SystemVerilog register block, the C header (`sw/include/ilcm_regs.h`), the model's register view and `doc/registers.rst`. Behavioural stand-ins for bring-up are kept in `behavioural/` and are never part of a signed-off netlist.
 
 ## 2. Results
 
-The figures below come from the schematic (no block is drawn yet). Each names the bench and corner that made it. A figure that the settling run of the loop bench gives comes from a behavioural loop fitted to that corner's transistor benches, and says so.
+Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on the circuits of this release; the model and loop figures come from the model and loop benches run the same way. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
-The following table lists the figures at the typical corner (1.80 V, 27 C). Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner tt`. Loop figures come from the loop bench's own code (`mazurka/loop.py`) run at tt through `mazurka/behavioural.py` with every block on transistors, which builds the same model header and block netlist as the sign-off tool. The presets and the transistor run were made in two sittings of that code, the second after the supply start was changed. Every figure comes from the schematic.
+The following table lists the closed loop and the model at 700 MHz unless a mode is named.
 
-| figure | value | limit | bench, corner |
-|---|---|---|---|
-| free-running ring at the presets | 699.7 MHz | 700 MHz | loop, presets, tt |
-| ring K_T at 700 MHz | 2393 ps/V | | loop, presets, tt |
-| presets: band, VREFC code, delay-line code | 7, 21, 3 | | loop, presets, tt |
-| PULSE to E0 | 838 ps | about half a ring period | loop, presets, tt |
-| slope shift delta over VC3 0.4 to 1.4 V, no zero crossing (VC3 preset 1.34 V) | 0.22 to 0.02 ps | | loop, presets, tt |
-| output frequency, whole transistor loop | 698.7 MHz | 700 MHz | loop, transistor run, tt |
-| cycles per reference period, whole transistor loop | 7 in every period | exactly 7 | loop, transistor run, tt |
-| DER against its own detector input (beyond 30 ps), pump step against its DER | 0 wrong of 6, 0 wrong | 0 | loop, transistor run, tt |
-| realignment fraction after the +100 ps step | 0.50 | | loop, transistor run, tt |
-| delay-line error left by the presets | -15.7 ps | | loop, transistor run, tt |
-| supply power, last 5 periods | 2.24 mW | at most 5 mW (stretch 3) | loop, transistor run, tt |
-| reference spur, last 5 periods | -39.8 dBc | at most -35 dBc (stretch -40) | loop, transistor run, tt |
-| lock rule met, settling run | from period 128 | | loop, settling run (behavioural fit), tt |
-| loop.locked (two-run method) | 1 | 1 | loop, tt |
-| CPU time of the transistor run (11 periods) | 537 s | | loop, transistor run, tt |
-| realignment fraction, early / late ring | 0.36 / 0.61 | 0.2 to 0.8 | injection, tt |
-| charge per pulse up, tracking | 0.78 to 0.82 fC | at least 0.5 fC | acc, tt |
-| charge per pulse down, tracking | 0.72 to 1.08 fC | at least 0.5 fC | acc, tt |
-| up against down step | 31.5 % | at most 20 % | acc, tt |
-| parasitic residual per pulse | 25.1 % of a step | at most 10 % | acc, tt |
-| gear ratio | 13.5 to 18.3 | 7 to 9 | acc, tt |
-| step change with tolerances ten times tighter | under 0.03 % | under 5 % | acc and acc_tight, tt |
-| samples that differ from their own edge's decision | 0 of 9 | 0 | edges, tt |
-| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.47 / 3.56 mV | 0.4 mV | ldo_ripple, tt |
-| delay-line span | 1.95 to 4.69 ns | 2.8 to 4.1 ns inside | vcdl, tt |
-| output duty cycle, 12 mismatch samples | 48.46 to 50.35 % | 45 to 55 % | buffer, tt |
-| injection pulse width | 185.6 ps | about 180 ps | pulse, tt |
-| prescaler ratio at 1 GHz, power at 700 MHz | 16, 77.9 uW | 16 | div16, tt |
+| figure | tt | ss | ff | limit | bench | source |
+|---|---|---|---|---|---|---|
+| frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.73 / 0.87 / 1.00 MHz | 0.72 / 0.88 / 1.01 MHz | not counted | 0.5 to 2 MHz | model | model |
+| phase margin, 500 / 600 / 700 MHz | 65.6 / 61.6 / 60.6 deg | 66.4 / 58.0 / 51.4 deg | not counted | at least 55 deg | model | model |
+| frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 16.0 / 26.8 / 44.1 | 21.0 / 42.0 / 100.9 | not counted | at least 10 | model | model |
+| frequency over slope-loop bandwidth, least of three modes | 1.0e4 | 8.4e3 | not counted | at least 100 | model | model |
+| lock time after reset release, 500 / 600 / 700 MHz | 51.7 / 58.6 / 71.4 us | 65.5 / 376.7 / 56.7 us | 64.8 / 63.1 / 60.7 us (bench exited non-zero) | at most 200 us | model (RTL in Icarus around the corner's model) | model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 0.49 ps | 1.80 ps | 0.58 ps | at most 8 ps at ss | model | model, estimate |
+| cycles per reference period, first transistor run | 7 in every period | not run whole | not run whole | exactly 7 | loop, first run (circuits before the last block changes) | schematic |
+| wrong detector / pump signs, first transistor run | 0 of 4 / 0 of 11 | not run whole | not run whole | 0 | loop, first run (circuits before the last block changes) | schematic |
+| settling run, LOCK rule met | period 5192 | not run whole | not run whole | | loop, settling run | model |
+| reference spur, second transistor run | -61.6 dBc | not run whole | not run whole | at most -35 dBc with the extracted ring | loop, second run (circuits before the last block changes) | schematic |
+| supply power, second transistor run | 2.22 mW | | | at most 5 mW (stretch 3) | loop, second run (circuits before the last block changes) | schematic |
+| in-loop duty of CLK_OUT | 48.9 to 50.1 % | not run whole | not run whole | 45 to 55 % | loop, second run (circuits before the last block changes) | schematic |
 
-A sign-off run of the same loop code in a clean clone (`signoff run signoff/ilcm.toml`, verdict SIGNOFF FAIL only on the prescaler row and the tolerance goals, both now listed as open) gave at tt locked = 1, 698.7 MHz with seven cycles in every period, no wrong detector or pump sign, beta 0.50, 2.24 mW and -39.5 dBc, with 652 s of CPU for the presets and 482 s for the transistor run. At ss the same run held six or seven cycles a period and ended at 698.9 MHz, so it did not lock, and lock_corners stays open.
+The following table lists the block figures behind the specification's rows and the project's own rows.
 
-`make loop-negative` (reference step of -100 ps, every block on transistors, tt) printed locked = 1, seven cycles in every period, no wrong sign, beta 0.51, 2.24 mW and -35.4 dBc over the last five periods (DR-10).
+| figure | tt | ss | ff | limit | bench | source |
+|---|---|---|---|---|---|---|
+| band coverage, low end | 322.3 MHz | 245.6 MHz | 445.1 MHz | at most 485 MHz | bands | schematic |
+| band coverage, high end | 1804 MHz | 1306 MHz | 2321 MHz | at least 721 MHz | bands | schematic |
+| least overlap of adjacent bands | 0.900 | 0.848 | 0.921 | at least 0.25 band | bands | schematic |
+| fastest band at VREG 1.45 V | 1664 MHz | 1284 MHz | 2118 MHz | at least 1260 MHz at ss (DR-30) | bands | schematic |
+| delay-line span | 2.11 to 4.51 ns | 2.68 to 4.53 ns | 1.79 to 4.72 ns | 2.8 to 4.1 ns inside | vcdl | schematic |
+| VREG line sensitivity | 5.77 mV/V | 7.64 mV/V | 5.60 mV/V | at most 10 mV/V | supply | schematic |
+| delay-line supply sensitivity, three modes | 0.060 to 0.064 ps/mV | 0.20 to 0.37 ps/mV | 0.084 to 0.100 ps/mV | at most 0.1 ps/mV | vcdl_supply | schematic |
+| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.21 / 0.14 mV | 0.16 / 0.29 mV | 0.38 / 0.28 mV | at most 0.4 mV | ldo_ripple | schematic |
+| realignment fraction at 100 ps, early / late ring | 0.72 / 0.62 | 0.39 / 0.34 | 0.85 / 0.80 | 0.2 to 0.8 | injection | schematic |
+| lock range, low / high | 1.78 / 4.09 % | 1.00 / 2.99 % | 2.38 / 3.16 % | at least 2 % each | injection | schematic |
+| slope balance VC3, delta span over 0.5 to 1.3 V | 0.853 V, 6.5 ps | 0.908 V, 9.9 ps | 0.831 V, 7.1 ps | 0.5 to 1.3 V, at least 2 ps | slope | schematic |
+| SOUT polarity, right / wrong phase, three modes, and sampling margin | 1 / 0, 228 ps | 1 / 0, 273 ps | 1 / 0, 201 ps | 1 / 0, at least 100 ps | polsense | schematic |
+| pump step up / down, tracking | at least 0.59 fC | at least 0.59 fC | at least 0.59 fC | at least 0.5 fC | acc | schematic |
+| pump up against down | 42.5 % | 45.9 % | 37.6 % | at most 20 % | acc | schematic |
+| pump parasitic residual | 29.4 % | 30.8 % | 44.2 % | at most 10 % of a step | acc | schematic |
+| gear ratio | 7.39 to 12.15 | 7.21 to 10.76 | 7.56 to 13.47 | 7 to 9 | acc | schematic |
+| ACC3 leakage at 125 C over M3 = 256 periods | 1.97 % | 2.02 % | 1.80 % | at most 10 % of a step | acc | schematic |
+| step change with tolerances ten times tighter | 0.00 % | 0.02 % | 0.00 % | under 5 % | acc, acc_tight | schematic |
+| 10 fs comparisons that decide with their own sign | 7 of 7 | 7 of 7 | 7 of 7 | 7 | edges | schematic |
+| samples that differ from their own edge's decision | 0 of 9 | 0 of 9 | 0 of 9 | 0 | edges | schematic |
+| prescaler ratio at 1 GHz | 16 | 16 | 16 | 16 | div16 | schematic |
 
-The spur above is taken over the last five of eleven transistor periods, while the frequency loop is still pulling out the 20-step VC1 offset and a 15.7 ps delay-line error, and it comes from the schematic. The specification's spur row asks for the settled loop with the extracted ring, so it stays open. The lock transient of this run is plotted in doc/plots/lock_transient.png (made by `python3 -m mazurka.plot_lock`).
+The logic bench (`python3 -m rtl.bench`, Icarus around the model at the tt parameters, no corner) ran 14 cases with no failed check, and the reset test found no unknown output. LOCK rose 50 to 77 us after reset release or restart in every case that locks, CAL_FAIL was set in the three cases where calibration cannot succeed, and the band-search fault gave 43 failed checks.
+
+The model bench at ff exited non-zero because the slope loop at 500 MHz has no working sign in its block measurements, so no ff model figure counts in sign-off, and its lock times are given for information only. "Not run whole" means that the loop bench has not yet run to its end at that corner on the present circuits; the loop figures at tt come from the loop bench's own code on the circuits as they stood before the last block changes (supply reference, slope control, pumps), and the sign-off run of the present circuits is the one that counts.
+
+
+The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench on the circuits before the last block changes, by `python3 -m mazurka.plot_lock`), and the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
 
 ## 3. Loop bench
 
-The specification asks for the closed loop on transistors, run until its phase error has settled. The whole transistor loop (about 800 MOSFETs) costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so 250 reference periods would take about four CPU hours a corner. The loop bench therefore uses the two-run method of the specification:
+The specification asks for the closed loop on transistors at tt, ss and ff, run until its phase error has settled. The whole transistor loop costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so a settling run of several thousand reference periods is out of reach, and the loop bench (`python3 -m mazurka.bench loop`) uses the two-run method of the specification:
 
-1. Presets are found on transistors at the corner: the band code, the ring supply for 700 MHz, the VREFC code and VC1 on the free-running ring and its LDO, the delay-line code and VC2 on the delay line with its loads, and the VC3 balance on the injected ring.
-2. The transistor run simulates the whole loop for eleven reference periods, the ten after the first started in lock from the tracking state, with VC1 offset by 20 steps and a +100 ps reference step at the fifth reference edge (trap, at most 100 steps a ring period, KLU). It shows that every period holds exactly seven output cycles, that each DER matches its own detector input measured from the edges, and that each accumulator moves its control with the sign of its DER.
-3. The settling run is an edge-level behavioural loop (`mazurka/settle.py`) fitted to the presets and to the transistor run (ring gain, realignment fraction, delay-line slope and offset, slope shift). It runs 250 periods from the same start and applies the lock rule over the last two 64-period windows.
+1. The block measurements of the corner that the loop needs at 700 MHz are made on transistors (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T).
+2. The first transistor run simulates the whole loop for eleven reference periods, started in lock in the tracking state with VC1 offset by 20 ACC1 steps and a +100 ps reference step at the fifth edge. The reference-domain logic runs inside it through ngspice's d_cosim with Icarus, started in tracking by the register map's bring-up override, so the pulse gating of ACC2 and ACC3, the gear, the injection enable and the synchronisers act as in the product. The run shows that every period after the first holds exactly N output cycles (counted between boundaries half a ring period from the mean output phase, DR-16), that each DER matches its own detector input measured from the edges, and that each pump moves its control with the sign of its DER. Its integrated phase error after the step is compared with the model's agreement run on the same presets, step and length (loop.step_error_pct).
+3. The settling run is the phase-domain model's sign-detector run with every parameter from the block measurements of the same corner (DR-18). It starts at injection-on in the acquisition gear and runs until the LOCK rule or the 150 us attempt timer.
+4. The second transistor run starts where the settling run ends, with VC2 corrected by the delay-line error that the first run measured from its own edges, and lasts seven periods with no step (DR-17). Spur, power and in-loop duty come from its last five periods.
 
-`loop.locked` is 1 only when the transistor run holds exactly seven cycles in every period after the first, shows the right sign of every correction, and the settling run locks. The settling run is fitted to the transistor run, so it is run only when the transistor run holds the count. Power and the transistor-run spur come from the last five periods of the transistor run, and power is given only when the count holds.
+`loop.locked` is 1 only when the first run holds the count and every sign and the settling run meets the LOCK rule. The bench prints the CPU seconds of each part.
 
-On one core at tt the presets took about 11 CPU minutes and the 11-period transistor run 537 s, so one corner takes about 20 minutes. The settling run takes under a second. The transistor run starts its bias, DAC and LDO from the node voltages that they reach under the free-running ring, because from a DC point with the ring held still the LDO needs longer than the run to take up the ring's current (doc/notes/loop-vreg-drop.md).
+## 4. Logic
 
-## 4. Use
+The reference-domain logic (`rtl/`) is synthesisable SystemVerilog clocked by the buffered reference. It runs power-up, the delay-line trim, band search with the reach test at the end codes, the FLL on VREFC, offset acquisition, injection with the SOUT polarity check and retry, acquisition with all three pumps in the acquisition gear, and tracking with ACC2 and ACC3 pulsed once every M2 and M3 periods. LOCK is asserted when the DIV16 count equals 4N ±1 and DER1 and DER2 are each 25 to 75 % ones over two 64-period windows. Coarse VREFC tracking, loss of lock, the 150 us attempt timer, CAL_FAIL after three attempts or an unreachable target, and a restart on a mode write follow the architecture. The DIV16 count is taken in its own clock domain and crosses by a synchronised window and a held value, and DER1 to DER3 and POL pass two-flop synchronisers. The register map is in `doc/registers.rst`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, and ngspice with the SKY130 kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which is printed by the tests.
+The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL's loops around the model's plant at the tt parameters of `tests/cases/measurements_tt.json` and checks the sequence, the codes, the gating counts and LOCK in every case, and it runs the reset test, which fails on any unknown output after reset.
+
+## 5. Model
+
+The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
+
+## 6. Use
+
+The project needs `signoff`, the sign-off tool installed on the design machines, ngspice with the SKY130 kit in `$PDK_ROOT`, Icarus Verilog and Yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which is printed by the tests.
 
 The transistor loop at the typical corner, its results, and a plot of its lock transient in `doc/plots/lock_transient.png`:
 
@@ -85,9 +107,9 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-`make loop-negative` runs the loop bench with a -100 ps reference step instead. `make behavioural` runs the loop bench with the behavioural blocks of `behavioural/`. On those blocks at tt it printed locked = 1, with seven cycles in every period of its short run and no wrong detector or pump sign in 29 checked samples (behavioural run, not a sign-off figure). The transistor blocks were then put in together rather than one at a time.
+Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, and `make loop-negative` runs the loop with a -100 ps reference step.
 
-## 5. Repository
+## 7. Repository
 
 The repository is laid out as in the following table.
 
@@ -96,9 +118,13 @@ The repository is laid out as in the following table.
 | circuits/ | one subcircuit a block, and the top level ilcm.spice |
 | behavioural/ | behavioural blocks for bring-up |
 | benches/ | block testbenches (plain ngspice decks) |
-| mazurka/ | loop bench, measurements, settling run, plot |
+| mazurka/ | block measurements, model and loop bench script, transistor runs, ring noise, plots |
+| model/ | phase-domain model, plant, settling and agreement runs, noise estimate |
+| regs/ | register description and its generator |
+| rtl/ | reference-domain logic, reset test, and the cocotb logic bench in rtl/bench/ |
+| sw/ | generated C header of the register map |
 | signoff/ | sign-off configuration, locked limits and open items |
-| tests/ | unit tests of the measurements; test inputs in tests/cases/ |
-| doc/ | design review table, design notes, plots |
+| tests/ | unit tests; test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review table, register map, design notes, plots |
 
-Every Python package that the specification names (NumPy, SciPy) is served by the package registry, and none was replaced.
+Every Python package that the specification names (NumPy, SciPy) is served by the package registry, and none was replaced. cocotb, matplotlib and pytest come from the same registry.
