@@ -22,7 +22,7 @@ Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junc
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on the circuits of this release; the model and loop figures come from the model and loop benches run the same way. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on the circuits of this release; the model and loop figures come from the clean-clone sign-off run. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 The following table lists the closed loop and the model at 700 MHz unless a mode is named.
 
@@ -31,15 +31,16 @@ The following table lists the closed loop and the model at 700 MHz unless a mode
 | frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.73 / 0.87 / 1.00 MHz | 0.72 / 0.88 / 1.01 MHz | not counted | 0.5 to 2 MHz | model | model |
 | phase margin, 500 / 600 / 700 MHz | 65.6 / 61.6 / 60.6 deg | 66.4 / 58.0 / 51.4 deg | not counted | at least 55 deg | model | model |
 | frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 16.0 / 26.8 / 44.1 | 21.0 / 42.0 / 100.9 | not counted | at least 10 | model | model |
-| frequency over slope-loop bandwidth, least of three modes | 1.0e4 | 8.4e3 | not counted | at least 100 | model | model |
+| frequency over slope-loop bandwidth, least of three modes | 1.0e4 | 8.4e3 | not counted (no ratio at 500 MHz) | at least 100 | model | model |
 | lock time after reset release, 500 / 600 / 700 MHz | 51.7 / 58.6 / 71.4 us | 65.5 / 376.7 / 56.7 us | 64.8 / 63.1 / 60.7 us (bench exited non-zero) | at most 200 us | model (RTL in Icarus around the corner's model) | model |
 | integrated jitter, 10 kHz to 50 MHz, estimate | 0.49 ps | 1.80 ps | 0.58 ps | at most 8 ps at ss | model | model, estimate |
-| cycles per reference period, first transistor run | 7 in every period | not run whole | not run whole | exactly 7 | loop, first run (circuits before the last block changes) | schematic |
-| wrong detector / pump signs, first transistor run | 0 of 4 / 0 of 11 | not run whole | not run whole | 0 | loop, first run (circuits before the last block changes) | schematic |
-| settling run, LOCK rule met | period 5192 | not run whole | not run whole | | loop, settling run | model |
-| reference spur, second transistor run | -61.6 dBc | not run whole | not run whole | at most -35 dBc with the extracted ring | loop, second run (circuits before the last block changes) | schematic |
-| supply power, second transistor run | 2.22 mW | | | at most 5 mW (stretch 3) | loop, second run (circuits before the last block changes) | schematic |
-| in-loop duty of CLK_OUT | 48.9 to 50.1 % | not run whole | not run whole | 45 to 55 % | loop, second run (circuits before the last block changes) | schematic |
+| transistor loop locked (two-run method) | 1 | 1 | 1 | 1 | loop | schematic and model |
+| cycles per reference period, first transistor run | 7 in every period | 7 in every period | 7 in every period | exactly 7 | loop, first run | schematic |
+| model against transistors after the +100 ps step | 61 % | 96 % | 98 % | at most 20 % | loop, first run and agreement run | schematic and model |
+| reference spur, second transistor run | -18.3 dBc | -32.0 dBc | -23.7 dBc | at most -35 dBc with the extracted ring | loop, second run | schematic |
+| supply power, second transistor run | 2.40 mW | 2.24 mW | 2.68 mW | at most 5 mW at tt (stretch 3) | loop, second run | schematic |
+| in-loop duty of CLK_OUT | 48.4 to 54.8 % | 44.9 to 53.5 % | 47.5 to 51.1 % | 45 to 55 % | loop, second run | schematic |
+| CPU of the first / second transistor run | 350 / 254 s | 302 / 218 s | 466 / 394 s | | loop | |
 
 The following table lists the block figures behind the specification's rows and the project's own rows.
 
@@ -69,10 +70,9 @@ The following table lists the block figures behind the specification's rows and 
 
 The logic bench (`python3 -m rtl.bench`, Icarus around the model at the tt parameters, no corner) ran 14 cases with no failed check, and the reset test found no unknown output. LOCK rose 50 to 77 us after reset release or restart in every case that locks, CAL_FAIL was set in the three cases where calibration cannot succeed, and the band-search fault gave 43 failed checks.
 
-The model bench at ff exited non-zero because the slope loop at 500 MHz has no working sign in its block measurements, so no ff model figure counts in sign-off, and its lock times are given for information only. "Not run whole" means that the loop bench has not yet run to its end at that corner on the present circuits; the loop figures at tt come from the loop bench's own code on the circuits as they stood before the last block changes (supply reference, slope control, pumps), and the sign-off run of the present circuits is the one that counts.
+The loop and model figures come from `signoff run signoff/ilcm.toml` in a clean clone of this release (CI's own command). The model bench at ff exited non-zero because the slope loop at 500 MHz has no working sign in its block measurements, so no ff model figure counts in sign-off (its bandwidth 0.98 to 1.03 MHz, phase margin 59.2 to 59.8 deg and lock times 60.7 to 64.8 us are printed for information). The block measurements lock the injected ring at tt 700 MHz and at ss and ff 500 MHz with E0 0.28 to 0.49 ring periods after PULSE, the phase that the polarity sampler rejects, and this is listed in signoff/pending. The reference spur of the second transistor run is far from its row, which asks for the extracted ring, and stays open.
 
-
-The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench on the circuits before the last block changes, by `python3 -m mazurka.plot_lock`), and the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
+The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench of the clean-clone sign-off run, by `python3 -m mazurka.plot_lock`). Its first transistor run shows the output phase moving by about 700 ps over ten periods while every period holds seven cycles, which is a sign of the start state and lock point listed under model-lock-phase, and the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
 
 ## 3. Loop bench
 
