@@ -1,4 +1,4 @@
-supply rejection of the ring supply, VDD 1.71 to 1.89 V
+supply rejection of the ring supply, VDD 50 mV below and above the corner
 * ==============================================================================
 * supply.sp  VREG line sensitivity with the running ring
 * ==============================================================================
@@ -17,7 +17,7 @@ supply rejection of the ring supply, VDD 1.71 to 1.89 V
 * ------------------------------------------------------------------------------
 * Supply, low then high, through its source impedance
 * ------------------------------------------------------------------------------
-VSUP    SUP    0      pwl(0 1.71 3000n 1.71 3200n 1.89)
+VSUP    SUP    0      pwl(0 {vdd-0.05} 3000n {vdd-0.05} 3200n {vdd+0.05})
 RSUP    SUP    VDD    1
 
 * ------------------------------------------------------------------------------
@@ -68,7 +68,7 @@ if drift > 0.5
   quit 1
 end
 
-let span = 0.18
+let span = 0.1
 let vreg_line_mv_per_v  = 1000*(vreg_high - vreg_low)/span
 let vrefc_line_mv_per_v = 1000*(vrefc_high - vrefc_low)/span
 let vref_line_mv_per_v  = 1000*(vref_high - vref_low)/span

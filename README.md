@@ -51,7 +51,7 @@ The following table lists the block figures behind the specification's rows and 
 | least overlap of adjacent bands | 0.900 | 0.848 | 0.921 | at least 0.25 band | bands | schematic |
 | fastest band at VREG 1.45 V | 1664 MHz | 1284 MHz | 2118 MHz | at least 1260 MHz at ss (DR-30) | bands | schematic |
 | delay-line span | 2.11 to 4.51 ns | 2.68 to 4.53 ns | 1.79 to 4.72 ns | 2.8 to 4.1 ns inside | vcdl | schematic |
-| VREG line sensitivity | 5.77 mV/V | 7.64 mV/V | 5.60 mV/V | at most 10 mV/V | supply | schematic |
+| VREG line sensitivity, VDD 50 mV below and above the corner | 5.27 mV/V | 9.86 mV/V | 4.56 mV/V | at most 10 mV/V | supply | schematic |
 | delay-line supply sensitivity, three modes | 0.060 to 0.064 ps/mV | 0.20 to 0.37 ps/mV | 0.084 to 0.100 ps/mV | at most 0.1 ps/mV | vcdl_supply | schematic |
 | VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.21 / 0.14 mV | 0.16 / 0.29 mV | 0.38 / 0.28 mV | at most 0.4 mV | ldo_ripple | schematic |
 | realignment fraction at 100 ps, early / late ring | 0.72 / 0.62 | 0.39 / 0.34 | 0.85 / 0.80 | 0.2 to 0.8 | injection | schematic |
