@@ -109,6 +109,8 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
 Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, and `make loop-negative` runs the loop with a -100 ps reference step.
 
+A clean-clone `.ci/run` of this release on the 8-core design machine ran its unit tests in 30 s, and its sign-off run spent 34 minutes on the benches (2012 s for the spec check, the loop bench at ff being the longest item) and more than 25 more on the four faults, because the ACC1 fault reruns the whole model bench at every corner. The whole run took over 60 minutes, above the 45-minute aim, and this stands in signoff/pending. The loop bench took 10 to 14 CPU minutes of block measurements and 9 to 14 of transistor runs a corner, and the model bench about 15 CPU minutes a corner.
+
 ## 7. Repository
 
 The repository is laid out as in the following table.
