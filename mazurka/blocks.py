@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from . import fixture, spice
-from .measure import MeasureError, edge_times, phase_offsets
+from .measure import MeasureError, _times, edge_times, phase_offsets
 from .spice import SimulationError
 
 # ------------------------------------------------------------------------------
@@ -67,15 +67,6 @@ def target(mode):
 # ------------------------------------------------------------------------------
 # Figures from waveforms and tables
 # ------------------------------------------------------------------------------
-
-def _times(times, least=1, what="edge times"):
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or times.size < least:
-        raise MeasureError(f"{what}: at least {least} needed, {times.size} given")
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{what}: not finite or not increasing")
-    return times
-
 
 def _finite(values, what, least=1):
     values = np.asarray(values, dtype=float)
