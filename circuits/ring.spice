@@ -91,10 +91,13 @@ XKB  BNB    BNB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 
 XCA  BNA    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF, holds the bias against drain kicks
 XCB  BNB    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ as XCA
 
-* post-pulse window, set by the pulse, expiring about 2 ns later
+* post-pulse window, set by the pulse, expiring about 2.7 ns later at ff (the
+* 8 fF of the first cut closed it at 1.85 ns). At 500 MHz both paths act
+* before E0 in the first ring period after the pulse, so the window must reach
+* the second, after E0, or the slope control has no authority on delta.
 XWP  WHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse
 XWN  WHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 5 uA discharge sets the length
-XCW  WHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8                                                     $ about 8 fF
+XCW  WHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF
 XWI1 EXPIRED WHOLD VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, slow edge is fine here
 XWI2 EXPIRED WHOLD VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 

@@ -118,8 +118,13 @@ signoff/pending.
        PULSE, and injection is released and retried when it is wrong, before
        LOCK.
      - Polarity sampler (rows polarity_right, polarity_wrong and
-       polarity_margin in every mode) and the logic bench case inverted. A
-       transistor loop run started in the opposite phase is listed as open.
+       polarity_margin in every mode) and the logic bench case inverted. The
+       wrong point can draw the ring from more than half a period (0.0 to
+       0.6 ring periods at tt, 700 MHz), so the block measurements place the
+       first pulse on the right point and check it (note: Block
+       measurements: the wrong lock point draws the ring from more than half
+       a period). A transistor loop run started in the opposite phase is
+       listed as open.
    * - DR-13
      - Pump leakage is limited per reference period, but ACC2 and ACC3
        update once every M periods, so leakage of 0.1 step a period becomes
@@ -203,7 +208,10 @@ signoff/pending.
        at every corner with at least +-1 ps of authority.
      - Bench slope, rows slope_balance and slope_span at every corner. The
        controller's input pair was swapped once so that the loop has
-       negative feedback.
+       negative feedback. The model bench's slope part balances in every
+       mode at every corner since its window reaches the second ring period
+       at 500 MHz (note: Ring: the slope window closed before E0 at ff,
+       500 MHz).
    * - DR-21
      - The fine gain is 221 MHz/V (tt, ff) and 189 MHz/V (ss), K_T,fine
        451 ps/V against the planned 175 ps/V, so the 90 uV step gives about

@@ -103,7 +103,7 @@ def run_model(setting):
     failed = list(data.get("failures", []))
     for miss in data.get("phase_misses", []):
         print(f"note: N = {miss['mode']}, {miss['run']}: E0 came {miss['pulse_to_e0_periods']} ring periods after PULSE "
-              f"from both starting states, so the later lock point was used", flush=True)
+              f"from the placed start and from its half-period retry, so the later lock point was used", flush=True)
     started = time.process_time()
     lines = model_lines(data)
     for line in lines:

@@ -5,11 +5,13 @@ import contextlib
 import math
 import os
 import re
+import threading
+from concurrent import futures
 
 import numpy as np
 
 from . import fixture, spice
-from .measure import MeasureError, _times, edge_times, phase_offsets
+from .measure import MeasureError, _times, edge_times, phase_offsets, placing_delay
 from .spice import SimulationError
 
 # ------------------------------------------------------------------------------
@@ -28,6 +30,7 @@ PUMP_OPTIONS   = "klu reltol=3e-5 abstol=1e-12 vntol=1e-6"
 RING_START         = "low"                # ring state at t = 0: N1 low, N2 high
 RING_START_FLIPPED = "high"
 RIGHT_PHASE        = 0.5                  # least PULSE-to-E0 delay of the right lock point, in ring periods
+RIGHT_TARGET       = 0.75                 # PULSE-to-E0 delay at which the first pulse meets the free ring
 
 SLOPE_SPAN     = (0.4, 1.4)
 SLOPE_PERIODS  = 16
@@ -51,6 +54,10 @@ WINDOWS        = {"W1": 0.0, "W2": 2e-9, "W4": 4e-9}   # staggered as E1, E2 and
 NOISE_KICKS    = 30
 NOISE_CHARGE   = 1e-15                    # coulombs a kick, a few percent of the N1 swing
 NOISE_SENSE    = 10.0                     # ohms, noiseless, from N1 to its forced level
+
+# Block measurements that do not depend on each other run side by side, each
+# ngspice run on one thread; this many at once within one bench.
+JOBS = 3
 
 PARTS = ("bands", "vrefc", "presets", "ldo", "delay", "pumps", "slope", "beta", "range", "noise")
 
@@ -378,21 +385,31 @@ class Blocks:
         self.folder = setting.folder
         self.vdd = setting.vdd
         self.cpu = {}
-        self.part = "other"
+        self.local = threading.local()
+        self.lock = threading.Lock()
         self.found = {}
         self.presets = {}
-        self.last_start = RING_START
         self.phase_misses = []
         self.failures = []
 
+    @property
+    def part(self):
+        return getattr(self.local, "part", "other")
+
     @contextlib.contextmanager
     def timing(self, part):
-        before, self.part = self.part, part
-        self.cpu.setdefault(part, 0.0)
+        """CPU time of the runs made inside, counted to part (in this thread)."""
+        before, self.local.part = self.part, part
+        with self.lock:
+            self.cpu.setdefault(part, 0.0)
         try:
             yield
         finally:
-            self.part = before
+            self.local.part = before
+
+    def timed(self, part, step, *arguments):
+        with self.timing(part):
+            return step(*arguments)
 
     # --------------------------------------------------------------------------
     # Decks
@@ -404,7 +421,8 @@ class Blocks:
 
     def simulate(self, name, deck):
         log, cpu = spice.run(deck, name, self.folder)
-        self.cpu[self.part] = self.cpu.get(self.part, 0.0) + cpu
+        with self.lock:
+            self.cpu[self.part] = self.cpu.get(self.part, 0.0) + cpu
         return log
 
     def kit_cell(self, cell):
@@ -780,13 +798,14 @@ class Blocks:
     # Injected ring: slope, realignment and lock range
     # --------------------------------------------------------------------------
 
-    def injected_deck(self, mode, title, stop, edges, vreg, vc3, table, state=None):
+    def injected_deck(self, mode, title, stop, edges, vreg, vc3, table, state=None, length=None):
+        """length: end of the reference's waveform where the run stops before its edges do."""
         p = self.presets[mode]
         fixed = {"VSS": 0, "INJ_EN": 1} | fixture.code_bits("B", p["band"], 4)
         # Only SOUT is measured, so the customer's clkbuf_16 at CLK_OUT is
         # replaced by its pin capacitance (7.4 fF, kit Liberty at tt) beside the
         # 150 fF route. The cell itself took 40 % of the run.
-        body = [fixture.flat(INJECTED), fixture.levels(fixed), fixture.reference("REF_CLK", edges, stop),
+        body = [fixture.flat(INJECTED), fixture.levels(fixed), fixture.reference("REF_CLK", edges, max(stop, length or 0.0)),
                 "CROUTE CLK_OUT 0 150f", "CLOADPIN CLK_OUT 0 7.4f",
                 f"VVREG VREG 0 {vreg}", f"VVC3 VC3 0 {vc3}", self.ring_start(state=state)]
         control = ["set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -794,8 +813,10 @@ class Blocks:
                    f"wrdata {table} v(PULSE) v(SOUT) v(VC3) v(VREG)"]
         return self.deck(title, "\n".join(body), "\n".join(control))
 
-    def injected_run(self, mode, name, stop, edges, vreg, vc3, state=None):
+    def injected_run(self, mode, name, stop, edges, vreg, vc3, state=None, delay=0.0):
+        """delay moves every reference edge."""
         table = self.folder / f"{name}.txt"
+        edges = [edge + delay for edge in edges]
         self.simulate(name, self.injected_deck(mode, name.replace("_", " "), stop, edges, vreg, vc3, table, state))
         wave = spice.read_table(table)
         t = wave["time"]
@@ -803,29 +824,61 @@ class Blocks:
         sout = edge_times(t, wave["v(sout)"], self.vdd / 2, "rise")
         return wave, pulses, sout
 
-    def locked_run(self, mode, name, stop, edges, vreg, vc3, states=None, judged=slice(2, None)):
-        """An injected run that must lock with E0 half a ring period after PULSE.
+    def start_delay(self, mode, name, vreg, vc3, state):
+        """Delay of the reference edges that meets the free ring at the right lock point.
 
-        Where the first pulse meets the free ring near the border of the two
-        stable points, the ring can lock on the one with E0 at the pulse. The
-        run is then repeated from the flipped starting state. The lock point is
-        judged over the pulses in judged. Returns the wave, pulses, SOUT edges
-        and the starting state used.
+        The N1-N2 switch has two stable points, and the wrong one can draw the
+        ring from more than half a ring period: at tt, 700 MHz, starts whose
+        first pulse met the ring 0.17 and 0.53 ring periods before E0 both went
+        to 0.33, while a start at 0.97 went to 0.77. So neither a flipped start
+        nor a reference moved by half a period is sure to land right. The deck
+        is run up to the first pulse, where the free ring's edges and the pulse
+        are found, and the edges are moved so that the first pulse comes
+        RIGHT_TARGET ring periods before a free edge of SOUT.
+        """
+        period = 1 / target(mode)
+        stop = T_REF / 2 + 0.1 * period + 0.5e-9
+        table = self.folder / f"{name}_start.txt"
+        deck = self.injected_deck(mode, f"{name} start", stop, [T_REF / 2], vreg, vc3, table, state, length=2 * T_REF)
+        self.simulate(f"{name}_start", deck)
+        wave = spice.read_table(table)
+        t = wave["time"]
+        pulses = edge_times(t, wave["v(pulse)"], self.vdd / 2, "rise")
+        sout = edge_times(t, wave["v(sout)"], self.vdd / 2, "rise")
+        try:
+            return placing_delay(pulses, sout, period, RIGHT_TARGET * period)
+        except MeasureError as error:
+            raise SimulationError(f"{name}, start run: {error}") from None
+
+    def locked_run(self, mode, name, stop, edges, vreg, vc3, start=None, judged=slice(2, None)):
+        """An injected run that must lock with E0 more than RIGHT_PHASE ring periods after PULSE.
+
+        start is (ring state, reference delay). Without it, the delay is found
+        by start_delay, and where the ring still locks on the wrong point the
+        run is repeated with the reference moved by half a ring period, as the
+        logic's retry meets the ring at another phase. The lock point is judged
+        over the pulses in judged. Returns the wave, pulses, SOUT edges and the
+        start used.
         """
         p = self.presets[mode]
-        if states is None:
-            states = [p["ring_start"], RING_START_FLIPPED if p["ring_start"] == RING_START else RING_START]
+        if start is not None:
+            starts = [start]
+        else:
+            state = p.get("ring_start", RING_START)
+            delay = self.start_delay(mode, name, vreg, vc3, state)
+            starts = [(state, delay), (state, (delay + 0.5 / target(mode)) % (1 / target(mode)))]
         runs = []
-        for state in states:
-            wave, pulses, sout = self.injected_run(mode, f"{name}_{state}", stop, edges, vreg, vc3, state)
+        for index, (state, delay) in enumerate(starts):
+            wave, pulses, sout = self.injected_run(mode, f"{name}_{state}{'_half' if index else ''}", stop, edges,
+                                                   vreg, vc3, state, delay)
             first = [sout[sout > pulse][0] - pulse for pulse in pulses[judged] if np.any(sout > pulse)]
             if not first:
                 continue
             if np.median(first) > RIGHT_PHASE / target(mode):
-                return wave, pulses, sout, state
-            runs.append((float(np.median(first)), wave, pulses, sout, state))
+                return wave, pulses, sout, (state, delay)
+            runs.append((float(np.median(first)), wave, pulses, sout, (state, delay)))
         if not runs:
-            raise SimulationError(f"{name}: the injected ring gave no SOUT edge after PULSE from {', '.join(states)}")
+            raise SimulationError(f"{name}: the injected ring gave no SOUT edge after PULSE")
         # Neither start reached the right phase: the later lock point is kept and reported
         late = max(runs, key=lambda run: run[0])
         self.phase_misses.append((mode, name, late[0] * target(mode)))
@@ -834,33 +887,20 @@ class Blocks:
     def find_slope_balance(self, mode):
         """Ramps VC3 under injection and fits delta = (E2 - E0) - (E4 - E2) against it.
 
-        The N1-N2 switch has a second stable point half a ring period away. The
-        logic samples SOUT's polarity after injection and retries when it is
-        wrong; here the ring's starting state is flipped and the run repeated.
+        The ring is locked at the ramp's low end for SLOPE_LOCK periods on the
+        right lock point (locked_run), then VC3 ramps over SLOPE_SPAN.
         """
         p = self.presets[mode]
         start, stop = SLOPE_LOCK * T_REF, SLOPE_PERIODS * T_REF
         edges = [T_REF * (k + 0.5) for k in range(SLOPE_PERIODS + 1)]
         ramp = f"PWL(0 {SLOPE_SPAN[0]} {start:.4e} {SLOPE_SPAN[0]} {stop:.4e} {SLOPE_SPAN[1]})"
-        states = (RING_START, RING_START_FLIPPED)
-        if self.last_start == RING_START_FLIPPED:
-            states = states[::-1]
-        runs = []
-        for state in states:
-            wave, pulses, sout = self.injected_run(mode, f"slope{mode}_{state}", stop, edges, f"{p['vreg']:.6f}", ramp, state)
-            pulses = pulses[(pulses > start) & (pulses < stop - T_REF)]
-            if pulses.size < 5:
-                raise SimulationError(f"slope, mode {mode}: too few pulses")
-            first = np.array([sout[sout > pulse][0] - pulse for pulse in pulses if np.any(sout > pulse)])
-            runs.append((float(np.median(first)), wave, pulses, sout, state))
-            if np.median(first) > RIGHT_PHASE / target(mode):
-                break
-        else:
-            # Neither start reached the right phase: the later lock point is kept and reported
-            self.phase_misses.append((mode, "slope", max(run[0] for run in runs) * target(mode)))
-        lag, wave, pulses, sout, state = max(runs, key=lambda run: run[0])
-        p["pulse_to_e0_ps"] = lag * 1e12
-        p["ring_start"] = self.last_start = state
+        wave, pulses, sout, (state, _) = self.locked_run(mode, f"slope{mode}", stop, edges, f"{p['vreg']:.6f}", ramp)
+        pulses = pulses[(pulses > start) & (pulses < stop - T_REF)]
+        if pulses.size < 5:
+            raise SimulationError(f"slope, mode {mode}: too few pulses")
+        first = np.array([sout[sout > pulse][0] - pulse for pulse in pulses if np.any(sout > pulse)])
+        p["pulse_to_e0_ps"] = float(np.median(first)) * 1e12
+        p["ring_start"] = state
         t = wave["time"]
         deltas, vc3 = [], []
         for pulse in pulses:
@@ -896,8 +936,8 @@ class Blocks:
                  for k in range(periods + 1)]
         plain = [T_REF * (k + 0.5) for k in range(periods + 1)]
         vreg, vc3 = f"{p['vreg']:.6f}", f"{p['vc3']:.6f}"
-        _, ref_pulses, ref_sout, state = self.locked_run(mode, f"beta{mode}_ref", stop, plain, vreg, vc3)
-        _, pulses, sout, _ = self.locked_run(mode, f"beta{mode}", stop, edges, vreg, vc3, states=[state])
+        _, ref_pulses, ref_sout, start = self.locked_run(mode, f"beta{mode}_ref", stop, plain, vreg, vc3)
+        _, pulses, sout, _ = self.locked_run(mode, f"beta{mode}", stop, edges, vreg, vc3, start=start)
         if pulses.size < periods or ref_pulses.size < periods:
             raise SimulationError(f"beta, mode {mode}: {min(pulses.size, ref_pulses.size)} pulses of {periods}")
         pulses, ref_pulses = pulses[:periods], ref_pulses[:periods]
@@ -1018,43 +1058,48 @@ class Blocks:
     # --------------------------------------------------------------------------
 
     def run(self, modes=MODES, parts=PARTS, supply_state=()):
+        """Every part at this corner. Parts that need none of each other's
+        results run side by side, JOBS ngspice runs at a time: the delay line
+        beside the bands and presets; then the slope balance of each mode, the
+        LDO and the pumps; then the realignment and lock range of each mode
+        and the ring noise."""
         def wanted(part):
             return part in parts
 
-        with self.timing("bands"):
-            self.measure_bands()
-        with self.timing("vrefc"):
-            self.measure_vrefc(max(modes))
-        with self.timing("presets"):
-            self.find_frequency_presets(modes)
-            for mode in supply_state:
-                self.supply_state(mode)
-        with self.timing("delay"):
-            self.measure_delay()
-            self.find_delay_code(modes)
-        if wanted("ldo"):
-            with self.timing("ldo"):
-                self.measure_ldo(max(modes))
-        if wanted("pumps"):
-            with self.timing("pumps"):
-                self.measure_pumps()
-        with self.timing("slope"):
-            for mode in modes:
-                self.find_slope_balance(mode)
+        with futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            line = pool.submit(self.timed, "delay", self.measure_delay)
+            self.timed("bands", self.measure_bands)
+            self.timed("vrefc", self.measure_vrefc, max(modes))
+            with self.timing("presets"):
+                self.find_frequency_presets(modes)
+                for mode in supply_state:
+                    self.supply_state(mode)
+            line.result()
+            self.timed("delay", self.find_delay_code, modes)
+
+            first = [pool.submit(self.timed, "slope", self.find_slope_balance, mode) for mode in modes]
+            if wanted("ldo"):
+                first.append(pool.submit(self.timed, "ldo", self.measure_ldo, max(modes)))
+            if wanted("pumps"):
+                first.append(pool.submit(self.timed, "pumps", self.measure_pumps))
+            for job in first:
+                job.result()
+
+            second = [pool.submit(self.injected_parts, mode, wanted) for mode in modes]
+            if wanted("noise"):
+                second.append(pool.submit(self.timed, "noise", self.deferred, "ring noise", self.measure_noise, max(modes)))
+            for job in second:
+                job.result()
+        return self.measurements(modes)
+
+    def injected_parts(self, mode, wanted):
+        """Realignment and lock range of one mode, on its slope balance."""
         if wanted("beta"):
-            with self.timing("beta"):
-                for mode in modes:
-                    self.measure_beta(mode)
+            self.timed("beta", self.measure_beta, mode)
         # The lock range and the noise feed no other part, so a failure there
         # is recorded and the bench goes on; it still exits non-zero.
         if wanted("range"):
-            with self.timing("range"):
-                for mode in modes:
-                    self.deferred(f"lock range at N = {mode}", self.measure_lock_range, mode)
-        if wanted("noise"):
-            with self.timing("noise"):
-                self.deferred("ring noise", self.measure_noise, max(modes))
-        return self.measurements(modes)
+            self.timed("range", self.deferred, f"lock range at N = {mode}", self.measure_lock_range, mode)
 
     def deferred(self, what, step, *arguments):
         try:

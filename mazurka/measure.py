@@ -262,3 +262,23 @@ def detector_inputs(pulses, sout, delayed):
     if not rows:
         raise MeasureError("no injected period has edges E-1 to E4")
     return np.array(rows)
+
+
+def placing_delay(pulses, sout, ring_period, lag):
+    """Delay of every reference edge that puts the first pulse lag before a free SOUT edge.
+
+    pulses and sout are the rising edges of a run that stops just past its
+    first pulse. The free ring's edges are those before the pulse plus a tenth
+    of ring_period (the nominal period, used only for that bound); their last
+    two or three give the free period, and the delay is taken modulo it.
+    """
+    pulses = _times(pulses, 1, "pulses")
+    sout = _times(sout, 0, "SOUT edges")
+    if not (ring_period > 0 and lag >= 0):
+        raise MeasureError(f"ring period {ring_period} and lag {lag} must be positive")
+    free = sout[sout < pulses[0] + 0.1 * ring_period]
+    if free.size < 2:
+        raise MeasureError(f"{free.size} free ring edges before the first pulse, at least 2 needed")
+    period = float(np.mean(np.diff(free[-3:])))
+    return float((free[-1] - pulses[0] - lag) % period)
+

@@ -63,16 +63,18 @@ def run(deck, name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    before = os.times()
     log_path = folder / f"{name}.log"
+    # The run's own resource usage, so that runs made side by side by one
+    # bench each count their own CPU time.
     with log_path.open("w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
     problems = check_log(log)
-    if done.returncode != 0:
-        problems.append(f"ngspice exit code {done.returncode}")
+    if process.returncode != 0:
+        problems.append(f"ngspice exit code {process.returncode}")
     if problems:
         raise SimulationError(f"{name}: " + "; ".join(problems[:3]) + f" (see {folder / (name + '.log')})")
     return log, cpu

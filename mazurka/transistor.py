@@ -216,13 +216,7 @@ def start_delay(setting, folder, start):
     t = wave["time"]
     pulses = measure.edge_times(t, wave["v(xdut.pulse)"], setting.vdd / 2, "rise")
     sout = measure.edge_times(t, wave["v(xdut.sout)"], setting.vdd / 2, "rise")
-    if pulses.size < 1:
-        raise measure.MeasureError("the start run shows no injection pulse")
-    free = sout[sout < pulses[0] + 0.1 * T_TARGET]
-    if free.size < 3:
-        raise measure.MeasureError("the start run shows too few free-running ring edges")
-    period = float(np.mean(np.diff(free[-3:])))
-    return (free[-1] - pulses[0] - start["pulse_to_e0_s"]) % period, cpu
+    return measure.placing_delay(pulses, sout, T_TARGET, start["pulse_to_e0_s"]), cpu
 
 
 # ------------------------------------------------------------------------------

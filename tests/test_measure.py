@@ -312,3 +312,33 @@ def test_detector_inputs_fail_without_delayed_edges():
         measure.detector_inputs(pulses[1:], sout, delayed[:3])
     with pytest.raises(MeasureError):
         measure.detector_inputs([], sout, delayed)
+
+
+# ------------------------------------------------------------------------------
+# placing_delay
+# ------------------------------------------------------------------------------
+
+def test_placing_delay_puts_the_first_pulse_lag_before_a_free_edge():
+    sout = 0.3e-9 + 1.4e-9 * np.arange(6)          # free edges 0.3, 1.7, 3.1, 4.5 ns before the pulse
+    delay = measure.placing_delay([5.0e-9], sout, 1.43e-9, 1.05e-9)
+    assert delay == pytest.approx(1.25e-9, abs=1e-15)
+    moved = 5.0e-9 + delay
+    following = sout[0] + 1.4e-9 * np.ceil((moved - sout[0]) / 1.4e-9)
+    assert following - moved == pytest.approx(1.05e-9, abs=1e-15)
+
+
+def test_placing_delay_tells_lags_apart():
+    sout = 0.3e-9 + 1.4e-9 * np.arange(6)
+    early = measure.placing_delay([5.0e-9], sout, 1.43e-9, 0.35e-9)
+    late = measure.placing_delay([5.0e-9], sout, 1.43e-9, 0.65e-9)
+    # A larger lag puts the pulse earlier before the same edge
+    assert (early - late) % 1.4e-9 == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_placing_delay_rejects_missing_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.placing_delay([], [1e-9, 2e-9], 1e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.placing_delay([5e-9], [4e-9], 1e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.placing_delay([5e-9], [2e-9, 1e-9], 1e-9, 0.5e-9)
