@@ -57,7 +57,7 @@ NOISE_SENSE    = 10.0                     # ohms, noiseless, from N1 to its forc
 
 # Block measurements that do not depend on each other run side by side, each
 # ngspice run on one thread; this many at once within one bench.
-JOBS = 3
+JOBS = 4
 
 PARTS = ("bands", "vrefc", "presets", "ldo", "delay", "pumps", "slope", "beta", "range", "noise")
 
@@ -411,6 +411,15 @@ class Blocks:
         with self.timing(part):
             return step(*arguments)
 
+    def each_group(self, deck, runs):
+        """deck(group, index) over runs cut into JOBS decks made side by side; the results in the order of runs."""
+        size = math.ceil(len(runs) / JOBS)
+        groups = [runs[start:start + size] for start in range(0, len(runs), size)]
+        part = self.part
+        with futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            jobs = [pool.submit(self.timed, part, deck, group, index) for index, group in enumerate(groups)]
+            return [result for job in jobs for result in job.result()]
+
     # --------------------------------------------------------------------------
     # Decks
     # --------------------------------------------------------------------------
@@ -458,11 +467,15 @@ class Blocks:
         return self.deck("free-running ring on a source", "\n".join(body), "\n".join(control))
 
     def ring_frequencies(self, name, runs, stop=32e-9):
-        found = spice.values(self.simulate(name, self.ring_deck(runs, stop)))
-        missing = [index for index in range(len(runs)) if f"freq{index}" not in found or f"current{index}" not in found]
-        if missing:
-            raise SimulationError(f"{name}: runs {missing} gave no frequency")
-        return [found[f"freq{index}"] for index in range(len(runs))], [found[f"current{index}"] for index in range(len(runs))]
+        def deck(group, part):
+            found = spice.values(self.simulate(f"{name}_{part}", self.ring_deck(group, stop)))
+            missing = [index for index in range(len(group)) if f"freq{index}" not in found or f"current{index}" not in found]
+            if missing:
+                raise SimulationError(f"{name}_{part}: runs {missing} gave no frequency")
+            return [(found[f"freq{index}"], found[f"current{index}"]) for index in range(len(group))]
+
+        pairs = self.each_group(deck, runs)
+        return [freq for freq, _ in pairs], [current for _, current in pairs]
 
     def supply_deck(self, code, current, vreg):
         """Bias, VREFC DAC and LDO into the ring's mean current, on DC."""
@@ -505,11 +518,14 @@ class Blocks:
         return self.deck("free-running ring on its LDO", "\n".join(self.free_run_body(vreg)), "\n".join(control))
 
     def frequencies(self, name, runs, vreg=1.2):
-        found = spice.values(self.simulate(name, self.free_run_deck(runs, vreg=vreg)))
-        missing = [index for index in range(len(runs)) if f"freq{index}" not in found]
-        if missing:
-            raise SimulationError(f"{name}: runs {missing} gave no frequency")
-        return [found[f"freq{index}"] for index in range(len(runs))]
+        def deck(group, part):
+            found = spice.values(self.simulate(f"{name}_{part}", self.free_run_deck(group, vreg=vreg)))
+            missing = [index for index in range(len(group)) if f"freq{index}" not in found]
+            if missing:
+                raise SimulationError(f"{name}_{part}: runs {missing} gave no frequency")
+            return [found[f"freq{index}"] for index in range(len(group))]
+
+        return self.each_group(deck, runs)
 
     # --------------------------------------------------------------------------
     # Ring bands
@@ -716,9 +732,12 @@ class Blocks:
         return self.deck("delay line", "\n".join(body), "\n".join(control), TOLERANCES + " gminsteps=0")
 
     def measure_delay(self):
+        def deck(group, part):
+            found = spice.values(self.simulate(f"delay_{part}", self.delay_deck(group)))
+            return [found.get(f"tau{index}", math.nan) for index in range(len(group))]
+
         runs = [(code, vc2) for code in range(8) for vc2 in VC2_GRID]
-        found = spice.values(self.simulate("delay", self.delay_deck(runs)))
-        taus = [found.get(f"tau{index}", math.nan) for index in range(len(runs))]
+        taus = self.each_group(deck, runs)
         if not all(map(math.isfinite, taus)):
             raise SimulationError("delay: a run gave no delay")
         size = len(VC2_GRID)
@@ -1060,8 +1079,8 @@ class Blocks:
     def run(self, modes=MODES, parts=PARTS, supply_state=()):
         """Every part at this corner. Parts that need none of each other's
         results run side by side, JOBS ngspice runs at a time: the delay line
-        beside the bands and presets; then the slope balance of each mode, the
-        LDO and the pumps; then the realignment and lock range of each mode
+        beside the bands and presets; then the slope balance of each mode and
+        the pumps; then the realignment and lock range of each mode, the LDO
         and the ring noise."""
         def wanted(part):
             return part in parts
@@ -1078,14 +1097,14 @@ class Blocks:
             self.timed("delay", self.find_delay_code, modes)
 
             first = [pool.submit(self.timed, "slope", self.find_slope_balance, mode) for mode in modes]
-            if wanted("ldo"):
-                first.append(pool.submit(self.timed, "ldo", self.measure_ldo, max(modes)))
             if wanted("pumps"):
                 first.append(pool.submit(self.timed, "pumps", self.measure_pumps))
             for job in first:
                 job.result()
 
             second = [pool.submit(self.injected_parts, mode, wanted) for mode in modes]
+            if wanted("ldo"):
+                second.append(pool.submit(self.timed, "ldo", self.measure_ldo, max(modes)))
             if wanted("noise"):
                 second.append(pool.submit(self.timed, "noise", self.deferred, "ring noise", self.measure_noise, max(modes)))
             for job in second:
