@@ -8,7 +8,7 @@ SIGNOFF     ?= signoff
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 
-.PHONY: setup loop loop-negative behavioural model logic regs measurements plots unit test signoff pending clean
+.PHONY: setup loop loop-negative loop-opposite behavioural model logic regs measurements plots unit test signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -26,6 +26,11 @@ loop: | build
 # -100 ps reference step instead of +100 ps, every block on transistors; its result is kept in the README
 loop-negative: | build
 	$(PYTHON) -m mazurka.behavioural --corner $(CORNER) --folder build/loop-negative --step=-100e-12 all | tee build/loop-negative-$(CORNER).txt
+
+# Transistor loop at tt started on the wrong lock point with the sequencer in STATE_INJECT (DR-12);
+# its result is kept in doc/notes/loop-opposite-phase.md
+loop-opposite: | build
+	$(SIGNOFF) sim signoff/ilcm.toml opposite --corner tt | tee build/loop-opposite-tt.txt
 
 # ------------------------------------------------------------------------------
 # Model, logic and register views

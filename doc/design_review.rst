@@ -123,8 +123,11 @@ signoff/pending.
        0.6 ring periods at tt, 700 MHz), so the block measurements place the
        first pulse on the right point and check it (note: Block
        measurements: the wrong lock point draws the ring from more than half
-       a period). A transistor loop run started in the opposite phase is
-       listed as open.
+       a period). The transistor loop started on the wrong point (make
+       loop-opposite, tt) drops injection at its first polarity check, but
+       its retry meets a ring that drifted 2 % while every pump was off and
+       does not reach acquisition, so the retry stays open (note: Loop:
+       started on the wrong lock point, the retry does not lock).
    * - DR-13
      - Pump leakage is limited per reference period, but ACC2 and ACC3
        update once every M periods, so leakage of 0.1 step a period becomes

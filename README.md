@@ -93,7 +93,7 @@ The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL'
 
 ## 5. Model
 
-The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
+The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus. Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
 
 ## 6. Use
 
