@@ -242,7 +242,11 @@ signoff/pending.
      - The model bench measures the small VC1-to-VREG step response with the
        running ring at each corner, and the model's loop includes it.
      - The model bench's regulator step with the running ring, fitted and
-       used in the model's loop.
+       used in the model's loop. The step settled in 62 to 68 ns and cost
+       the frequency loop its margin at ss, 700 MHz (51.9 degrees), so the
+       five-transistor amplifier runs at twice its current with a larger
+       source capacitor and now settles in 19 to 30 ns (note: ldo: slow VC1
+       response cost phase margin at ss).
    * - DR-24
      - Pump up/down 25 to 70 %, parasitic charge 25 to 32 %, gear 16 to 18;
        VREG ripple 0.47 mV (ring) and 2.7 to 4.6 mV (VDD); beta not measured

@@ -82,11 +82,24 @@ def lock_time(path, mode, folder):
         done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=LOCK_LIMIT)
     except subprocess.TimeoutExpired:
         return None, f"no result within {LOCK_LIMIT} s"
-    found = re.findall(r"(?m)^lock_us\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
-    if done.returncode != 0 or len(found) != 1:
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        return None, f"exit {done.returncode}: " + " | ".join(tail)
-    return float(found[0]), ""
+    return read_lock(done.returncode, done.stdout, done.stderr)
+
+
+def read_lock(code, out, err):
+    """(lock_us, note) from the lock runner's exit code and output.
+
+    A run that ends without LOCK has a lock time longer than the run, so the
+    run's length is given as a lower bound with a note, and the row judges it.
+    A crash or an unread output gives None with the reason.
+    """
+    found = re.findall(r"(?m)^lock_us\s*=\s*([-+0-9.eE]+)\s*$", out)
+    bound = re.findall(r"(?m)^LOCK did not rise within ([0-9.]+) us of reset release\s*$", out)
+    if code == 0 and len(found) == 1 and not bound:
+        return float(found[0]), ""
+    if code != 0 and not found and len(bound) == 1 and "lock run failed" not in out:
+        return float(bound[0]), f"LOCK did not rise within the run, so lock_us is the run's length, a lower bound"
+    tail = (out + err).strip().splitlines()[-3:]
+    return None, f"exit {code}: " + " | ".join(tail)
 
 
 # ------------------------------------------------------------------------------
@@ -128,6 +141,8 @@ def run_model(setting):
         if lock_us is None:
             failed.append(f"lock time at N = {mode} not measured: {reason}")
         else:
+            if reason:
+                print(f"note: N = {mode}: {reason}", flush=True)
             say("lock_us", lock_us)
 
     for part, seconds in data["cpu_s"].items():

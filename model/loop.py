@@ -173,7 +173,11 @@ def stable(linear, closed=(0, 1, 2)):
 # ------------------------------------------------------------------------------
 
 def figures(parameters, ratio, sigma_s=None, step1_v=None, gating_ratios=None):
-    """bw_mhz, pm_deg, offset_ratio, slope_ratio; a figure that cannot be formed is left out with its reason."""
+    """bw_mhz, pm_deg, offset_ratio, slope_ratio; a figure that cannot be formed is left out with its reason.
+
+    reasons["closed_loop"], where present, says that the figures describe an
+    unstable frequency loop.
+    """
     linear = Linear.from_parameters(parameters, ratio, sigma_s, step1_v, gating_ratios)
     result, reasons = {}, {}
     if not parameters.regulator.measured:
@@ -182,7 +186,12 @@ def figures(parameters, ratio, sigma_s=None, step1_v=None, gating_ratios=None):
     try:
         f1, margin = crossover(linear, 0, closed=(0,))
         if not stable(linear, (0,)):
-            raise LoopError(f"the closed frequency loop has a root outside the unit circle (margin read {margin:.0f} deg)")
+            # An unstable loop that reads a negative margin is judged on it; a
+            # positive reading would contradict the root count, so nothing is given.
+            if margin >= 0:
+                raise LoopError(f"the closed frequency loop has a root outside the unit circle (margin read {margin:.0f} deg)")
+            reasons["closed_loop"] = (f"the closed frequency loop has a root outside the unit circle, so bw_mhz is its "
+                                      f"crossover and pm_deg the negative margin read there")
         result["bw_mhz"] = f1 / 1e6
         result["pm_deg"] = margin
     except LoopError as error:

@@ -37,6 +37,8 @@ def figures(parameters):
     result = Figures()
     for ratio in sorted(parameters.modes):
         rows, reasons = loop.figures(parameters, ratio)
+        if "closed_loop" in reasons:
+            result.notes.append(f"N = {ratio}: {reasons.pop('closed_loop')}")
         sigma, measured = parameters.sigma_bbpd_s(ratio)
         rows["sigma_ps"] = sigma * 1e12
         result[ratio] = rows

@@ -67,11 +67,15 @@ def test_margin_and_stability_agree():
         assert loop.stable(linear, (0,)) == margin_positive
 
 
-def test_unstable_loop_gives_no_figures():
+def test_unstable_loop_is_judged_on_its_negative_margin():
     parameters = Parameters.load(CASE)
     rows, reasons = loop.figures(parameters, 7, step1_v=3e-3)
-    assert "pm_deg" not in rows and "bw_mhz" not in rows
-    assert "bw_mhz" in reasons
+    assert not loop.stable(loop.Linear.from_parameters(parameters, 7, step1_v=3e-3), (0,))
+    assert rows["pm_deg"] < 0
+    assert rows["bw_mhz"] > 2
+    assert "outside the unit circle" in reasons["closed_loop"]
+    stable_rows, stable_reasons = loop.figures(parameters, 7)
+    assert stable_rows["pm_deg"] > 0 and "closed_loop" not in stable_reasons
 
 
 def test_slower_sigma_lowers_the_bandwidth():

@@ -85,6 +85,8 @@ The specification asks for the closed loop on transistors at tt, ss and ff, run 
 
 `loop.locked` is 1 only when the first run holds the count and every sign and the settling run meets the LOCK rule. The bench prints the CPU seconds of each part.
 
+A third transistor run, outside CI (`make loop-opposite`, tt, 60 periods, schematic), starts the whole loop on the wrong lock point with the sequencer in its injection state. The ring held the wrong point with POL low, and the sequencer dropped injection at its first polarity check as designed. The retry 16 periods later met a free ring that had drifted about 2 % below 700 MHz while every pump was off, slipped cycles and was dropped again, so acquisition was not reached. This stays open (signoff/pending, opposite-phase-run).
+
 ## 4. Logic
 
 The reference-domain logic (`rtl/`) is synthesisable SystemVerilog clocked by the buffered reference. It runs power-up, the delay-line trim, band search with the reach test at the end codes, the FLL on VREFC, offset acquisition, injection with the SOUT polarity check and retry, acquisition with all three pumps in the acquisition gear, and tracking with ACC2 and ACC3 pulsed once every M2 and M3 periods. LOCK is asserted when the DIV16 count equals 4N ±1 and DER1 and DER2 are each 25 to 75 % ones over two 64-period windows. Coarse VREFC tracking, loss of lock, the 150 us attempt timer, CAL_FAIL after three attempts or an unreachable target, and a restart on a mode write follow the architecture. The DIV16 count is taken in its own clock domain and crosses by a synchronised window and a held value, and DER1 to DER3 and POL pass two-flop synchronisers. The register map is in `doc/registers.rst`.
@@ -107,7 +109,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, and `make loop-negative` runs the loop with a -100 ps reference step.
+Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
 
 A clean-clone `.ci/run` of this release on the 8-core design machine ran its unit tests in 30 s, and its sign-off run spent 34 minutes on the benches (2012 s for the spec check, the loop bench at ff being the longest item) and more than 25 more on the four faults, because the ACC1 fault reruns the whole model bench at every corner. The whole run took over 60 minutes, above the 45-minute aim, and this stands in signoff/pending. The loop bench took 10 to 14 CPU minutes of block measurements and 9 to 14 of transistor runs a corner, and the model bench about 15 CPU minutes a corner.
 
