@@ -22,42 +22,43 @@ Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junc
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Block figures come from `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on the circuits of this release; the model and loop figures come from the clean-clone sign-off run. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Every figure comes from the clean-clone sign-off run of this release (`signoff run signoff/ilcm.toml`, CI's own command); `signoff sim signoff/ilcm.toml BENCH --corner CORNER` repeats one bench at one corner. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 The following table lists the closed loop and the model at 700 MHz unless a mode is named.
 
 | figure | tt | ss | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.73 / 0.87 / 1.00 MHz | 0.72 / 0.88 / 1.01 MHz | not counted | 0.5 to 2 MHz | model | model |
-| phase margin, 500 / 600 / 700 MHz | 65.6 / 61.6 / 60.6 deg | 66.4 / 58.0 / 51.4 deg | not counted | at least 55 deg | model | model |
-| frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 16.0 / 26.8 / 44.1 | 21.0 / 42.0 / 100.9 | not counted | at least 10 | model | model |
-| frequency over slope-loop bandwidth, least of three modes | 1.0e4 | 8.4e3 | not counted (no ratio at 500 MHz) | at least 100 | model | model |
-| lock time after reset release, 500 / 600 / 700 MHz | 51.7 / 58.6 / 71.4 us | 65.5 / 376.7 / 56.7 us | 64.8 / 63.1 / 60.7 us (bench exited non-zero) | at most 200 us | model (RTL in Icarus around the corner's model) | model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 0.49 ps | 1.80 ps | 0.58 ps | at most 8 ps at ss | model | model, estimate |
+| frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.65 / 0.78 / 0.92 MHz | 0.67 / 0.83 / 0.97 MHz | 0.94 / 0.90 / 0.86 MHz | 0.5 to 2 MHz | model | model |
+| phase margin, 500 / 600 / 700 MHz | 76.5 / 74.5 / 72.1 deg | 73.2 / 69.3 / 63.8 deg | 73.9 / 74.4 / 74.8 deg | at least 55 deg | model | model |
+| frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 14.2 / 24.3 / 40.8 | 19.5 / 39.7 / 97.0 | 16.8 / 22.2 / 27.2 | at least 10 | model | model |
+| frequency over slope-loop bandwidth, least of three modes | 8.8e3 | 6.2e3 | 9.3e3 | at least 100 | model | model |
+| lock time after reset release, 500 / 600 / 700 MHz | 61.2 / 74.6 / 60.3 us | 64.6 / 58.5 / 52.7 us | 70.9 / 64.1 / 64.6 us | at most 200 us | model (RTL in Icarus around the corner's model) | model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 0.67 ps | 1.61 ps | 0.53 ps | at most 8 ps at ss | model | model, estimate |
 | transistor loop locked (two-run method) | 1 | 1 | 1 | 1 | loop | schematic and model |
 | cycles per reference period, first transistor run | 7 in every period | 7 in every period | 7 in every period | exactly 7 | loop, first run | schematic |
-| model against transistors after the +100 ps step | 61 % | 96 % | 98 % | at most 20 % | loop, first run and agreement run | schematic and model |
-| reference spur, second transistor run | -18.3 dBc | -32.0 dBc | -23.7 dBc | at most -35 dBc with the extracted ring | loop, second run | schematic |
-| supply power, second transistor run | 2.40 mW | 2.24 mW | 2.68 mW | at most 5 mW at tt (stretch 3) | loop, second run | schematic |
-| in-loop duty of CLK_OUT | 48.4 to 54.8 % | 44.9 to 53.5 % | 47.5 to 51.1 % | 45 to 55 % | loop, second run | schematic |
-| CPU of the first / second transistor run | 350 / 254 s | 302 / 218 s | 466 / 394 s | | loop | |
+| realignment of the +100 ps step, first transistor run | 0.65 | 0.57 | 0.72 | | loop, first run | schematic |
+| model against transistors after the +100 ps step | 143 % | 140 % | 166 % | at most 20 % | loop, first run and agreement run | schematic and model |
+| reference spur, second transistor run | -26.6 dBc | -32.3 dBc | -23.9 dBc | at most -35 dBc with the extracted ring | loop, second run | schematic |
+| supply power, second transistor run | 2.41 mW | 2.20 mW | 2.71 mW | at most 5 mW at tt (stretch 3) | loop, second run | schematic |
+| in-loop duty of CLK_OUT | 49.6 to 53.1 % | 48.7 to 52.5 % | 50.1 to 54.4 % | 45 to 55 % | loop, second run | schematic |
+| CPU of the first / second transistor run | 245 / 172 s | 219 / 171 s | 393 / 370 s | | loop | |
 
 The following table lists the block figures behind the specification's rows and the project's own rows.
 
 | figure | tt | ss | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| band coverage, low end | 322.3 MHz | 245.6 MHz | 445.1 MHz | at most 485 MHz | bands | schematic |
-| band coverage, high end | 1804 MHz | 1306 MHz | 2321 MHz | at least 721 MHz | bands | schematic |
-| least overlap of adjacent bands | 0.900 | 0.848 | 0.921 | at least 0.25 band | bands | schematic |
-| fastest band at VREG 1.45 V | 1664 MHz | 1284 MHz | 2118 MHz | at least 1260 MHz at ss (DR-30) | bands | schematic |
+| band coverage, low end | 322.4 MHz | 245.6 MHz | 445.1 MHz | at most 485 MHz | bands | schematic |
+| band coverage, high end | 1806 MHz | 1316 MHz | 2307 MHz | at least 721 MHz | bands | schematic |
+| least overlap of adjacent bands | 0.901 | 0.851 | 0.920 | at least 0.25 band | bands | schematic |
+| fastest band at VREG 1.45 V | 1672 MHz | 1285 MHz | 2138 MHz | at least 1260 MHz at ss (DR-30) | bands | schematic |
 | delay-line span | 2.11 to 4.51 ns | 2.68 to 4.53 ns | 1.79 to 4.72 ns | 2.8 to 4.1 ns inside | vcdl | schematic |
-| VREG line sensitivity, VDD 50 mV below and above the corner | 5.27 mV/V | 9.86 mV/V | 4.56 mV/V | at most 10 mV/V | supply | schematic |
+| VREG line sensitivity, VDD 50 mV below and above the corner | 4.00 mV/V | 8.61 mV/V | 4.38 mV/V | at most 10 mV/V | supply | schematic |
 | delay-line supply sensitivity, three modes | 0.060 to 0.064 ps/mV | 0.20 to 0.37 ps/mV | 0.084 to 0.100 ps/mV | at most 0.1 ps/mV | vcdl_supply | schematic |
-| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.21 / 0.14 mV | 0.16 / 0.29 mV | 0.38 / 0.28 mV | at most 0.4 mV | ldo_ripple | schematic |
-| realignment fraction at 100 ps, early / late ring | 0.72 / 0.62 | 0.39 / 0.34 | 0.85 / 0.80 | 0.2 to 0.8 | injection | schematic |
-| lock range, low / high | 1.78 / 4.09 % | 1.00 / 2.99 % | 2.38 / 3.16 % | at least 2 % each | injection | schematic |
-| slope balance VC3, delta span over 0.5 to 1.3 V | 0.853 V, 6.5 ps | 0.908 V, 9.9 ps | 0.831 V, 7.1 ps | 0.5 to 1.3 V, at least 2 ps | slope | schematic |
-| SOUT polarity, right / wrong phase, three modes, and sampling margin | 1 / 0, 228 ps | 1 / 0, 273 ps | 1 / 0, 201 ps | 1 / 0, at least 100 ps | polsense | schematic |
+| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.20 / 0.18 mV | 0.16 / 0.14 mV | 0.23 / 0.20 mV | at most 0.4 mV | ldo_ripple | schematic |
+| realignment fraction at 100 ps, early / late ring | 0.72 / 0.62 | 0.38 / 0.31 | 0.85 / 0.80 | 0.2 to 0.8 | injection | schematic |
+| lock range, low / high | 1.77 / 4.05 % | 1.00 / 2.99 % | 2.38 / 3.16 % | at least 2 % each | injection | schematic |
+| slope balance VC3, delta span over 0.5 to 1.3 V | 0.858 V, 6.4 ps | 0.838 V, 12.5 ps | 0.859 V, 7.3 ps | 0.5 to 1.3 V, at least 2 ps | slope | schematic |
+| SOUT polarity, right / wrong phase, three modes, and sampling margin | 1 / 0, 227 ps | 1 / 0, 277 ps | 1 / 0, 200 ps | 1 / 0, at least 100 ps | polsense | schematic |
 | pump step up / down, tracking | at least 0.59 fC | at least 0.59 fC | at least 0.59 fC | at least 0.5 fC | acc | schematic |
 | pump up against down | 42.5 % | 45.9 % | 37.6 % | at most 20 % | acc | schematic |
 | pump parasitic residual | 29.4 % | 30.8 % | 44.2 % | at most 10 % of a step | acc | schematic |
@@ -70,9 +71,11 @@ The following table lists the block figures behind the specification's rows and 
 
 The logic bench (`python3 -m rtl.bench`, Icarus around the model at the tt parameters, no corner) ran 14 cases with no failed check, and the reset test found no unknown output. LOCK rose 50 to 77 us after reset release or restart in every case that locks, CAL_FAIL was set in the three cases where calibration cannot succeed, and the band-search fault gave 43 failed checks.
 
-The loop and model figures come from `signoff run signoff/ilcm.toml` in a clean clone of this release (CI's own command). The model bench at ff exited non-zero because the slope loop at 500 MHz has no working sign in its block measurements, so no ff model figure counts in sign-off (its bandwidth 0.98 to 1.03 MHz, phase margin 59.2 to 59.8 deg and lock times 60.7 to 64.8 us are printed for information). The block measurements lock the injected ring at tt 700 MHz and at ss and ff 500 MHz with E0 0.28 to 0.49 ring periods after PULSE, the phase that the polarity sampler rejects, and this is listed in signoff/pending. The reference spur of the second transistor run is far from its row, which asks for the extracted ring, and stays open.
+The four planted faults of the sign-off run were each caught in the clean-clone run. The band-search comparison inverted in the RTL gave 43 failed checks of the logic bench, the sequencer's band code left without a reset gave 2 unknown outputs in the reset test, the band bank's MSB sized as its LSB put the bands out of order at every corner, and the ACC1 pump mirror at four times its ratio moved the model's frequency-loop bandwidth to 2.6 to 4.0 MHz at every corner, past its 2 MHz limit (at ss, 700 MHz the loop is unstable, with a margin of -6 degrees).
 
-The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench of the clean-clone sign-off run, by `python3 -m mazurka.plot_lock`). Its first transistor run shows the output phase moving by about 700 ps over ten periods while every period holds seven cycles, which is a sign of the start state and lock point listed under model-lock-phase, and the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
+The loop and model figures come from `signoff run signoff/ilcm.toml` in a clean clone of this release (CI's own command). Every model row is met in every mode at every corner. In both transistor runs VREG falls by 3 to 5 mV from its starting state and the free ring runs about 1 % slow, so the lock point drifts by 120 to 150 ps over the run at tt and ff and through a whole ring period at ss. The model's agreement run does not carry that drift, and its comparison with the first run stays open with the settling of the presets. The reference spur of the second transistor run is far from its row, which asks for the extracted ring, and stays open.
+
+The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench of the clean-clone sign-off run, by `python3 -m mazurka.plot_lock`). Both transistor runs show the output phase moving by about 140 ps over the run while every period holds seven cycles, which is the drift of the falling VREG listed under blocks-supply-settling. The third plot is the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
 
 ## 3. Loop bench
 
@@ -95,7 +98,7 @@ The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL'
 
 ## 5. Model
 
-The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus. Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
+The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus, and a cold start that never raises LOCK gives the run's length (400 us) as a lower bound, which fails its row. Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
 
 ## 6. Use
 
@@ -111,7 +114,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
 Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
 
-A clean-clone `.ci/run` of this release on the 8-core design machine ran its unit tests in 30 s, and its sign-off run spent 34 minutes on the benches (2012 s for the spec check, the loop bench at ff being the longest item) and more than 25 more on the four faults, because the ACC1 fault reruns the whole model bench at every corner. The whole run took over 60 minutes, above the 45-minute aim, and this stands in signoff/pending. The loop bench took 10 to 14 CPU minutes of block measurements and 9 to 14 of transistor runs a corner, and the model bench about 15 CPU minutes a corner.
+A clean-clone `.ci/run` of this release on the 8-core design machine took 44 minutes: 28 s of unit tests, 1724 s for the sign-off spec check (the loop bench at ff being the longest item) and 864 s for the four faults, of which the ACC1 fault reruns the whole model bench at every corner. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. They took 13 to 17 CPU minutes a corner in the model bench, and the loop bench's two transistor runs 7 to 13 CPU minutes a corner.
 
 ## 7. Repository
 

@@ -35,7 +35,7 @@ Leakage is applied in every period, enabled or not, so ACC2 and ACC3 leak over t
 
 ## 3. Linear loop
 
-`model.loop` writes the same equations in z, one sample per reference period, with the BBPD gain K_BB = sqrt(2/pi)/sigma. Each accumulator integrates its detector, V(z) = -K_BB dV x/(M (z - 1)), so a step reaches the ring in the next period. The frequency-loop bandwidth is the unity-gain frequency of its return ratio, and the phase margin is taken there. The offset and slope bandwidths are those of their own return ratios with the faster loops closed, which carries the coupling factor N/(N-2) of the architecture's section 4. M2 and M3 are the reset values of the register view. A loop whose return ratio has the wrong sign at low frequency gives no ratio, and the reason is printed instead.
+`model.loop` writes the same equations in z, one sample per reference period, with the BBPD gain K_BB = sqrt(2/pi)/sigma. Each accumulator integrates its detector, V(z) = -K_BB dV x/(M (z - 1)), so a step reaches the ring in the next period. The frequency-loop bandwidth is the unity-gain frequency of its return ratio, and the phase margin is taken there. The offset and slope bandwidths are those of their own return ratios with the faster loops closed, which carries the coupling factor N/(N-2) of the architecture's section 4. M2 and M3 are the reset values of the register view. A loop whose return ratio has the wrong sign at low frequency gives no ratio, and the reason is printed instead. Stability is checked by the argument principle on the closed frequency loop. An unstable loop that reads a negative margin at its crossover is given with that margin, so its rows fail, and a note says so; one that reads a positive margin contradicts the root count and gives no figure.
 
 The step response of x1 to a ring period step, taken from the return ratio, matches the mean of 120 seeded erf-law runs of the plant to within a tenth of its peak (tests/test_model_loop.py).
 
