@@ -114,7 +114,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
 Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
 
-A clean-clone `.ci/run` of this release on the 8-core design machine took 44 minutes: 28 s of unit tests, 1724 s for the sign-off spec check (the loop bench at ff being the longest item) and 864 s for the four faults, of which the ACC1 fault reruns the whole model bench at every corner. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. They took 13 to 17 CPU minutes a corner in the model bench, and the loop bench's two transistor runs 7 to 13 CPU minutes a corner.
+Two clean-clone runs of `.ci/run` on the 8-core design machine took 44 and 58 minutes, the second on this release (it ended SIGNOFF OPEN, exit 0): 26 to 28 s of unit tests, 1724 and 2436 s for the sign-off spec check (the loop bench at ff being the longest item) and 864 and 1013 s for the four faults, of which the ACC1 fault reruns the whole model bench at every corner. The same decks took up to 45 % more CPU time in the second run. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. They took 13 to 17 CPU minutes a corner in the model bench, and the loop bench's two transistor runs 7 to 13 CPU minutes a corner.
 
 ## 7. Repository
 
