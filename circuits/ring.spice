@@ -91,8 +91,8 @@ XKB  BNB    BNB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 
 XCA  BNA    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF, holds the bias against drain kicks
 XCB  BNB    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ as XCA
 
-* post-pulse window, set by the pulse, expiring about 2.7 ns later at ff (the
-* 8 fF of the first cut closed it at 1.85 ns). At 500 MHz both paths act
+* post-pulse window, set by the pulse. The 8 fF of the first cut closed it
+* 1.85 ns after the pulse at ff; 11 fF scales that to about 2.7 ns. At 500 MHz both paths act
 * before E0 in the first ring period after the pulse, so the window must reach
 * the second, after E0, or the slope control has no authority on delta.
 XWP  WHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse

@@ -28,7 +28,6 @@ STEPS_A_PERIOD = 100
 TOLERANCES     = "klu reltol=1e-4 abstol=1e-12 vntol=1e-6 xtrtol=7"
 PUMP_OPTIONS   = "klu reltol=3e-5 abstol=1e-12 vntol=1e-6"
 RING_START         = "low"                # ring state at t = 0: N1 low, N2 high
-RING_START_FLIPPED = "high"
 RIGHT_PHASE        = 0.5                  # least PULSE-to-E0 delay of the right lock point, in ring periods
 RIGHT_TARGET       = 0.75                 # PULSE-to-E0 delay at which the first pulse meets the free ring
 

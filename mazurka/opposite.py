@@ -15,6 +15,7 @@ import numpy as np
 from . import measure, spice, transistor
 from .measure import MeasureError
 from .spice import SimulationError
+from .blocks import RIGHT_PHASE
 from .transistor import LoopError, T_TARGET
 
 # ------------------------------------------------------------------------------
@@ -23,7 +24,6 @@ from .transistor import LoopError, T_TARGET
 
 PERIODS       = 60                     # one drop and one retry of the sequencer
 WRONG_SHIFT   = 0.5                    # ring periods from the right lock point
-RIGHT_PHASE   = 0.5                    # least PULSE-to-E0 of the right lock point, ring periods
 SETTLED       = 3                      # pulses of an attempt left out of its lock point
 SUPPLY_SETTLE = 1.2e-6                 # free run before the supply state is taken, seconds
 SUPPLY_CHECKS = 3                      # free runs for the VC1 secant on the settled ring
