@@ -7,8 +7,9 @@ PYTHON      ?= python3
 SIGNOFF     ?= signoff
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup loop loop-negative loop-opposite behavioural model logic regs measurements plots unit test signoff pending clean
+.PHONY: setup layout layout-plot loop loop-negative loop-opposite behavioural model logic regs measurements plots unit test signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -17,9 +18,21 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
+# Drawn ring and its picture
+# ------------------------------------------------------------------------------
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/ring.py $@
+
+layout-plot: build/layout/ring.gds
+	$(LAYOUT_PYTHON) -m mazurka.plot_layout build/layout/ring.gds doc/plots/ring_layout.png
+
+# ------------------------------------------------------------------------------
 # Transistor loop at one corner, with its lock transient plot
 # ------------------------------------------------------------------------------
-loop: | build
+loop: layout | build
 	$(SIGNOFF) sim signoff/ilcm.toml loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
 	$(PYTHON) -m mazurka.plot_lock build/signoff/ilcm.sim.loop doc/plots/lock_transient.png
 
@@ -29,13 +42,13 @@ loop-negative: | build
 
 # Transistor loop at tt started on the wrong lock point with the sequencer in STATE_INJECT (DR-12);
 # its result is kept in doc/notes/loop-opposite-phase.md
-loop-opposite: | build
+loop-opposite: layout | build
 	$(SIGNOFF) sim signoff/ilcm.toml opposite --corner tt | tee build/loop-opposite-tt.txt
 
 # ------------------------------------------------------------------------------
 # Model, logic and register views
 # ------------------------------------------------------------------------------
-model: | build
+model: layout | build
 	$(SIGNOFF) sim signoff/ilcm.toml model --corner $(CORNER) | tee build/model-$(CORNER).txt
 
 logic:
@@ -45,11 +58,11 @@ regs:
 	$(PYTHON) -m regs.generate
 
 # tt parameter set of the logic bench and the model tests, from a model bench run at tt
-measurements: | build
+measurements: layout | build
 	$(SIGNOFF) sim signoff/ilcm.toml model --corner tt | tee build/model-tt.txt
 	$(PYTHON) -m mazurka.bench export build/signoff/ilcm.sim.model/spec/model/tt/measurements.json tests/cases/measurements_tt.json --corner tt
 
-plots:
+plots: layout-plot
 	$(PYTHON) -m mazurka.plot_bands build/signoff/ilcm doc/plots/tuning_curves.png
 	$(PYTHON) -m model.plot_noise build/signoff/ilcm/spec/model/ss/measurements.json doc/plots/phase_noise.png
 
@@ -63,7 +76,7 @@ behavioural:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: | build
+signoff: layout | build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
 	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \

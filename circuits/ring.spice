@@ -27,13 +27,6 @@ XN4  N5 N4 VSS  VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.2  ad=0.87 as=0.87 
 XP5  N1 N5 VREG VREG  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as stage 1
 XN5  N1 N5 VSS  VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.2  ad=0.87 as=0.87 pd=6.58  ps=6.58   $ as stage 1
 
-* ring nodes, run to the band bank included
-Cw1  N1 VSS 2f   $ est. wire
-Cw2  N2 VSS 2f   $ est. wire
-Cw3  N3 VSS 2f   $ est. wire
-Cw4  N4 VSS 2f   $ est. wire
-Cw5  N5 VSS 2f   $ est. wire
-
 * ------------------------------------------------------------------------------
 * Injection switch
 * ------------------------------------------------------------------------------
@@ -47,21 +40,21 @@ XNI  N1 GATE N2 VSS   sky130_fd_pr__nfet_01v8     w=0.7  l=0.15 ad=0.20 as=0.20 
 * ------------------------------------------------------------------------------
 
 * pulse gate
-XPG1 PULSEB PULSE  VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ NAND pull-up
-XPG2 PULSEB INJ_EN VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ NAND pull-up
-XNG1 PULSEB PULSE  STACK VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ stacked pair, sharp fall
-XNG2 STACK  INJ_EN VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ stacked pair, sharp fall
+XPG1 PULSEB PULSE  VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ NAND pull-up, 1.5 for the drawn PULSEB
+XPG2 PULSEB INJ_EN VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ NAND pull-up
+XNG1 PULSEB PULSE  STACK VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ stacked pair, sharp fall
+XNG2 STACK  INJ_EN VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ stacked pair, sharp fall
 
 * The gate is held on past the pulse until a hold node discharges, so that the
-* switch spans the N1-N2 crossing for an early ring as well as a late one.
-XGP  GHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse
-XGN  GHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=3    l=1    ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 3x the reference, window near 0.4 ns at tt
-XGC  GHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=1 l=1                                                         $ about 2.8 fF, twice the node's own
-XGI1 GHB    GHOLD  VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ trip point near VDD/2
-XGI2 GHB    GHOLD  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* switch spans the N1-N2 crossing for an early ring as well as a late one. The
+* drawn GHOLD carries about 8 fF of wiring, more than the 2.8 fF capacitor of
+* the first cut, so the wiring now holds the node and the capacitor is gone.
+XGP  GHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ charges the drawn node within the pulse
+XGN  GHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=7.5  l=1    ad=2.175 as=2.175 pd=15.58  ps=15.58   $ 7.5x the reference, gate on for 0.4 ns at tt
+XGI1 GHB    GHOLD  VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94   $ trip point near VDD/2, twice the first cut for the drawn GHB
+XGI2 GHB    GHOLD  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XGD1 GATE   GHB    VDD   VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ gate edge near 50 ps into the switch
 XGD2 GATE   GHB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ holds the gate low between pulses
-CwG  GATE   VSS 1f   $ est. wire
 
 * ------------------------------------------------------------------------------
 * Slope controller
@@ -91,13 +84,14 @@ XKB  BNB    BNB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=1    ad=0.15 
 XCA  BNA    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF, holds the bias against drain kicks
 XCB  BNB    VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ as XCA
 
-* post-pulse window, set by the pulse. The 8 fF of the first cut closed it
-* 1.85 ns after the pulse at ff; 11 fF scales that to about 2.7 ns. At 500 MHz both paths act
-* before E0 in the first ring period after the pulse, so the window must reach
-* the second, after E0, or the slope control has no authority on delta.
-XWP  WHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets the hold node within the pulse
-XWN  WHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 5 uA discharge sets the length
-XCW  WHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                     $ about 11 fF
+* post-pulse window, set by the pulse. At 500 MHz both paths act before E0 in
+* the first ring period after the pulse, so the window must reach the second,
+* after E0, or the slope control has no authority on delta. The drawn WHOLD
+* carries about 10 fF of wiring beside its capacitor, and the window lasts
+* 2.45 ns at tt.
+XWP  WHOLD  PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ charges the drawn node within the pulse
+XWN  WHOLD  NREF   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 10 uA discharge sets the length
+XCW  WHOLD  VSS    sky130_fd_pr__cap_mim_m3_1 w=1 l=1                                                         $ about 2.8 fF
 XWI1 EXPIRED WHOLD VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum, slow edge is fine here
 XWI2 EXPIRED WHOLD VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
@@ -108,7 +102,6 @@ XWS  WIN    PULSEB VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 
 XWE1 WIN    EXPIRED WE1  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ on top, shields WIN from the ring nodes
 XWE2 WE1    N2     WE2   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum load on the ring
 XWE3 WE2    N5     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum load on the ring
-CwW  WIN    VSS 1f   $ est. wire
 
 * Speed path: extra pull-down on the falling N4 while N1 is high. Hold path:
 * pull-down on N3 while N4 is still high, which delays the rising N3. Each
