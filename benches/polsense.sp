@@ -77,6 +77,10 @@ let pol_right   = 0
 let pol_wrong   = 0
 let margin      = 1
 let shift_frac  = 0
+let ph_first    = 0
+let pol_first   = 0
+let missed      = 0
+let clamped     = 0
 
 * ------------------------------------------------------------------------------
 * Each mode: trim, then lock in both phases
@@ -116,10 +120,15 @@ while mode < 8
         let v_try = v_b
       end
       if step > 1
-        let v_try = v_b + (f_target - f_b)*(v_b - v_a)/(f_b - f_a)
-        let v_a = v_b
-        let f_a = f_b
-        let v_b = v_try
+        if abs(f_b - f_a) < 1e3
+          * both trials sat on a clamp, so this band cannot reach the mode
+          let step = 7
+        else
+          let v_try = v_b + (f_target - f_b)*(v_b - v_a)/(f_b - f_a)
+          let v_a = v_b
+          let f_a = f_b
+          let v_b = v_try
+        end
       end
       if v_try > 1.6
         let v_try = 1.6
@@ -128,7 +137,7 @@ while mode < 8
         let v_try = 0.85
       end
       alter VREG dc = $&v_try
-      tran 10p 30n 0 10p uic
+      tran 10p 40n 0 10p uic
       let ring_half = v_try/2
       let t_first = -1
       let t_last  = -1
@@ -151,7 +160,11 @@ while mode < 8
       end
       destroy
     end
-    if abs(f_try - f_target) > 5e-4*f_target
+    * A trim that ends on a VREG clamp moves the band like one that ends
+    * outside 1.10 to 1.35 V; any other trim must have converged.
+    let missed  = abs(f_try - f_target) gt 5e-4*f_target
+    let clamped = (v_try gt 1.59) | (v_try lt 0.86)
+    if missed & (clamped eq 0)
       echo "polsense: VREG trim did not converge"
       quit 1
     end
@@ -163,6 +176,10 @@ while mode < 8
     if v_try < 1.1 & code < 14 & attempt < 3
       let code = code + 2
       let trimmed = 0
+    end
+    if missed & trimmed
+      echo "polsense: no band reaches the mode inside the VREG window"
+      quit 1
     end
     let attempt = attempt + 1
     if trimmed = 1
@@ -176,14 +193,17 @@ while mode < 8
   let t_ring    = 1/f_try
   let ring_half = v_try/2
 
-  * The reference is moved by a half, then a quarter and three quarters of a
-  * ring period until both stable phases have been reached. The right phase
-  * has E0 over half a ring period after PULSE.
+  * The reference is moved by a half, a quarter, three quarters, then three
+  * and five eighths of a ring period until both stable phases have been
+  * reached. Of two phases over 0.2 ring periods apart, the one with the
+  * later E0 is the right one. A fixed split at half a period fails on the
+  * drawn ring at ss, 700 MHz, whose wrong phase puts E0 0.51 periods after
+  * PULSE (0.90 in the right one).
   alter VINJ dc = $&supply
   let seen_right = 0
   let seen_wrong = 0
   let attempt_ph = 0
-  while attempt_ph < 4
+  while attempt_ph < 6
     if attempt_ph = 0
       let shift_frac = 0
     end
@@ -195,6 +215,12 @@ while mode < 8
     end
     if attempt_ph = 3
       let shift_frac = 0.75
+    end
+    if attempt_ph = 4
+      let shift_frac = 0.375
+    end
+    if attempt_ph = 5
+      let shift_frac = 0.625
     end
     let ref_delay = 5n + shift_frac*t_ring
     alter @VREFGEN[pulse] = [ 0 $&supply $&ref_delay 100p 100p 4.9n 10n ]
@@ -233,19 +259,27 @@ while mode < 8
     let pol     = v_pol gt half
     let phase   = (e0 - p9)/t_ring
     let delay   = (t_s - p9)*1e12
-    if phase > 0.5
-      let seen_right = 1
-      let pol_right  = pol
-      echo "phase: mode $&mode  right  E0 at $&phase periods  sample at $&delay ps  pol $&pol"
+    echo "phase: mode $&mode  E0 at $&phase periods  sample at $&delay ps  pol $&pol"
+    if attempt_ph = 0
+      let ph_first  = phase
+      let pol_first = pol
     else
-      let seen_wrong = 1
-      let pol_wrong  = pol
-      echo "phase: mode $&mode  wrong  E0 at $&phase periods  sample at $&delay ps  pol $&pol"
+      if abs(phase - ph_first) > 0.2
+        let seen_right = 1
+        let seen_wrong = 1
+        if phase > ph_first
+          let pol_right = pol
+          let pol_wrong = pol_first
+        else
+          let pol_right = pol_first
+          let pol_wrong = pol
+        end
+      end
     end
     destroy
     let attempt_ph = attempt_ph + 1
     if seen_right = 1 & seen_wrong = 1
-      let attempt_ph = 4
+      let attempt_ph = 6
     end
   end
   if seen_right = 0 | seen_wrong = 0

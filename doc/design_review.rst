@@ -312,10 +312,15 @@ signoff/pending.
        drawn ring runs at 0.8 of its schematic, and the usual range is 0.45
        to 0.8.
      - moderate
-     - The schematic keeps its fastest band at VREG 1.45 V at or above
-       1.26 GHz at ss, and the drawn ring may be resized once its measured
-       factor is known.
-     - Row band_top at ss.
+     - The schematic kept its fastest band at VREG 1.45 V at or above
+       1.26 GHz at ss until the ring was drawn. The drawn ring runs at 0.72
+       of its schematic, above the 0.6 that the margin assumed, so its stages
+       were not resized. Its extraction replaces the schematic in every
+       bench, and the margin is now held on it: 5 % over the top of the
+       coverage at ss and 5 % under the bottom at ff.
+     - Row ring_top of signoff/ring.toml at every corner; rows band_top
+       (at least 757 MHz at ss) and band_bottom (at most 462 MHz at ff) of
+       bench bands, extracted ring.
    * - DR-31
      - One VREFC step moves the period by 17 to 18 ps (1.2 %), not under 1 %,
        and 0.4 mV of VREG ripple gives -52.6 dBc through the measured

@@ -299,13 +299,12 @@ def via_down(d, x, y, metal):
 # Devices
 # ------------------------------------------------------------------------------
 
-# name, w per finger, l, fingers, drain, gate, source
+# name, w per finger, l, fingers, drain, gate, source (, drain on the left)
 RING_N = [("XN%d" % k, 1.5, 0.2, 2, "N%d" % (k % 5 + 1), "N%d" % k, "VSS") for k in range(1, 6)]
-RING_P = [("XP%d" % k, 3.0, 0.35, 2, "N%d" % (k % 5 + 1), "N%d" % k, "VREG") for k in range(1, 6)]
 
-# Devices on ring nodes come first, next to the ring, to keep its wires short.
-# Stacked devices stand side by side, the inner ones mirrored, and their
-# inner nets are joined by li links instead of tracks.
+# The switch and its gate driver come first, next to the ring, to keep GATE
+# and GHOLD short. Stacked devices stand side by side, mirrored where needed,
+# and their inner nets are joined by li links instead of tracks.
 JOINED = {"STACK", "SA1", "SA2", "SB1", "SB2", "WE1", "WE2"}
 LOGIC_N = [
     ("XNI",  0.7,  0.15, 1, "N1",      "GATE",    "N2",    False),
@@ -324,7 +323,7 @@ LOGIC_N = [
     ("XSB2", 0.5,  0.15, 1, "SB1",     "WIN",     "SB2",   True),
     ("XSB3", 1.0,  1.0,  1, "SB2",     "BNB",     "VSS",   True),
     ("XWI2", 0.42, 0.15, 1, "EXPIRED", "WHOLD",   "VSS",   False),
-    ("XWN", 1,  1.0, 2, "WHOLD",   "NREF",    "VSS",   False),
+    ("XWN",  1.0,  1.0,  2, "WHOLD",   "NREF",    "VSS",   False),
     ("XKA",  0.5,  1.0,  1, "BNA",     "BNA",     "VSS",   False),
     ("XKB",  0.5,  1.0,  1, "BNB",     "BNB",     "VSS",   False),
     ("XDA",  0.5,  1.0,  1, "BPA",     "VREF",    "TAIL",  False),
@@ -337,8 +336,8 @@ LOGIC_P = [
     ("XGI1", 1.68, 0.15, 1, "GHB",     "GHOLD",   "VDD"),
     ("XPG1", 1.5,  0.15, 1, "PULSEB",  "PULSE",   "VDD"),
     ("XPG2", 1.5,  0.15, 1, "PULSEB",  "INJ_EN",  "VDD"),
-    ("XGP",  3,  0.15, 1, "GHOLD",   "PULSEB",  "VDD"),
-    ("XWP",  3,  0.15, 1, "WHOLD",   "PULSEB",  "VDD"),
+    ("XGP",  3.0,  0.15, 1, "GHOLD",   "PULSEB",  "VDD"),
+    ("XWP",  3.0,  0.15, 1, "WHOLD",   "PULSEB",  "VDD"),
     ("XWS",  1.0,  0.15, 1, "WIN",     "PULSEB",  "VDD"),
     ("XWI1", 0.42, 0.15, 1, "EXPIRED", "WHOLD",   "VDD"),
     ("XLA",  0.5,  1.0,  1, "BPA",     "BPA",     "VDD"),

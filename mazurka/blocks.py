@@ -11,7 +11,7 @@ from concurrent import futures
 import numpy as np
 
 from . import fixture, spice
-from .measure import MeasureError, _times, edge_times, phase_offsets, placing_delay
+from .measure import MeasureError, _times, edge_times, phase_offsets, placing_delay, settled_level
 from .spice import SimulationError
 
 # ------------------------------------------------------------------------------
@@ -60,6 +60,7 @@ JOBS = 4
 
 PARTS = ("bands", "vrefc", "presets", "ldo", "delay", "pumps", "slope", "beta", "range", "noise")
 
+SETTLE_VC1_STEP = 0.06   # V, the second VC1 of the settled secant
 FREE_RUN = ["XBIAS", "XDAC", "XLDO", "XRING", "XBANK", "XSHIFT"]
 INJECTED = ["XREFBUF", "XPULSE", "XRING", "XBANK", "XSHIFT", "XOUT"]
 PUMPS    = ["XBIAS", "XPULSES", "XACC1", "XACC2", "XACC3"]
@@ -645,13 +646,44 @@ class Blocks:
             self.presets.setdefault(mode, {}).update(presets[mode])
 
     def supply_state(self, mode, settle=100e-9):
-        """Node voltages of bias, VREFC DAC and LDO with the ring running.
+        """Settled node voltages of bias, VREFC DAC and LDO with the ring
+        running, and the VC1 that puts the settled free ring on the target.
 
         A whole-loop run that starts from a DC point with the ring held still
         leaves the LDO's pass device nearly off, and VREG sags for longer than
-        the run. The loop is therefore started from the state that these blocks
-        reach under the free-running ring.
+        the run. Under the running ring the LDO's source node then creeps with
+        a time constant of about half a microsecond, which the presets do not
+        wait for, so VREG keeps falling through a transistor run and the free
+        ring runs slow. Each node is sampled three times 100 ns apart and taken
+        to its settled level, the ring is run again from there, and VC1 is
+        found by a secant between two such settled runs.
         """
+        p = self.presets[mode]
+        nodes = self.supply_nodes(mode)
+        gain = p["fine_gain_mhz_per_v"] * 1e6
+        trials = [p["vc1"], p["vc1"] + SETTLE_VC1_STEP]
+
+        def settle_run(vc1, part):
+            state = self.state_after(f"supply_creep{mode}_{part}", mode, nodes, vc1, None, (1e-7, 2e-7, 3e-7))
+            levels = {node: settled_level(*samples) for node, samples in state.items()}
+            frequency, after = self.state_after(f"supply_settled{mode}_{part}", mode, nodes, vc1, levels, (settle,),
+                                                frequency=True)
+            return frequency, {node: samples[0] for node, samples in after.items()}
+
+        with futures.ThreadPoolExecutor(max_workers=2) as pool:
+            (low_f, low_state), (high_f, high_state) = pool.map(settle_run, trials, (0, 1))
+        if not high_f > low_f:
+            raise SimulationError(f"mode {mode}: the settled ring does not speed up with VC1")
+        share = (target(mode) - low_f) / (high_f - low_f)
+        vc1 = trials[0] + share * (trials[1] - trials[0])
+        guess = {node: low_state[node] + share * (high_state[node] - low_state[node]) for node in nodes}
+        check, state = self.state_after(f"supply_state{mode}", mode, nodes, vc1, guess, (settle,), frequency=True)
+        p["supply_state"] = {node: samples[0] for node, samples in state.items()}
+        p["vc1_settled"] = vc1 + (target(mode) - check) / gain
+        p["settled_mhz"] = check / 1e6
+        p["settled_gain_mhz_per_v"] = (high_f - low_f) / SETTLE_VC1_STEP / 1e6
+
+    def supply_nodes(self, mode):
         p = self.presets[mode]
         deck = self.free_run_deck([(p["band"], p["vrefc"], p["vc1"])], vreg=p["vreg"])
         log = self.simulate(f"supply_nodes{mode}", deck.split("\ntran ")[0] + "\nop\nprint all\nquit\n.endc\n.end\n")
@@ -662,16 +694,39 @@ class Blocks:
                 nodes.append(node.lower())
         if "vreg" not in nodes or "vrefc" not in nodes:
             raise SimulationError("the supply operating point gave no VREG or VREFC")
-        measures = [f"meas tran node{k} find v({node}) at={settle:.4e}" for k, node in enumerate(nodes)]
-        prints = [f"print node{k}" for k in range(len(nodes))]
+        return nodes
+
+    def state_after(self, name, mode, nodes, vc1, start, times, frequency=False):
+        """Node voltages at each of times on the free ring at vc1, started from
+        the DC point or from start. With frequency, also the ring's frequency
+        over the 40 ns before the first time."""
+        p = self.presets[mode]
+        deck = self.free_run_deck([(p["band"], p["vrefc"], vc1)], vreg=p["vreg"])
         head, _ = deck.split("\ntran ", 1)
-        tran = f"tran 5p {settle:.4e} 0 {T_REF / mode / 50:.3e}"
-        log = self.simulate(f"supply_state{mode}", head + "\n" + tran + "\n" + "\n".join(measures + prints) + "\nquit\n.endc\n.end\n")
+        if start is not None:
+            levels = " ".join(f"v({node})={level:.6f}" for node, level in start.items())
+            head = head.replace("\n.control", f"\n.ic {levels}\n.control", 1)
+        tran = f"tran 5p {times[-1]:.4e} 0 {T_REF / mode / 50:.3e}"
+        measures, prints = [], []
+        for k, node in enumerate(nodes):
+            for j, moment in enumerate(times):
+                measures.append(f"meas tran node{k}_{j} find v({node}) at={moment:.4e}")
+                prints.append(f"print node{k}_{j}")
+        if frequency:
+            measures.append(f"meas tran period trig v(N5) val=0.6 td={times[0] - 40e-9:.4e} rise=1 "
+                            f"targ v(N5) val=0.6 td={times[0] - 40e-9:.4e} rise=21")
+            prints.append("print period")
+        log = self.simulate(name, head + "\n" + tran + "\n" + "\n".join(measures + prints) + "\nquit\n.endc\n.end\n")
         found = spice.values(log)
-        missing = [node for k, node in enumerate(nodes) if f"node{k}" not in found]
+        missing = [node for k, node in enumerate(nodes) for j in range(len(times)) if f"node{k}_{j}" not in found]
         if missing:
-            raise SimulationError(f"the running supply gave no value for {', '.join(missing[:3])}")
-        p["supply_state"] = {node: found[f"node{k}"] for k, node in enumerate(nodes)}
+            raise SimulationError(f"{name}: the running supply gave no value for {', '.join(missing[:3])}")
+        state = {node: [found[f"node{k}_{j}"] for j in range(len(times))] for k, node in enumerate(nodes)}
+        if not frequency:
+            return state
+        if not found.get("period", 0) > 0:
+            raise SimulationError(f"{name}: the free ring gave no period")
+        return 20 / found["period"], state
 
     # --------------------------------------------------------------------------
     # LDO: VC1 step response under the running ring
@@ -1242,7 +1297,7 @@ def mode_entry(p):
         "delta_s": p["delta_fit_ps"][0] * 1e-12 * p["vc3"] + p["delta_fit_ps"][1] * 1e-12,
         "vc3_balanced": p["vc3_balanced"], "ring_start": p["ring_start"], "pulse_to_e0_s": p["pulse_to_e0_ps"] * 1e-12,
     }
-    for key in ("beta", "beta_wide", "lock_range", "lock_hold", "supply_state"):
+    for key in ("beta", "beta_wide", "lock_range", "lock_hold", "supply_state", "vc1_settled", "settled_mhz"):
         if key in p:
             entry[key] = p[key]
     return entry

@@ -282,3 +282,21 @@ def placing_delay(pulses, sout, ring_period, lag):
     period = float(np.mean(np.diff(free[-3:])))
     return float((free[-1] - pulses[0] - lag) % period)
 
+
+
+# ------------------------------------------------------------------------------
+# Settled level of a slow node
+# ------------------------------------------------------------------------------
+
+def settled_level(first, second, third):
+    """Level that three samples at equal spacing approach, for one
+    exponential mode (Aitken's extrapolation). Where the steps do not shrink
+    with one sign, or are under 1 uV, the last sample is returned as it is."""
+    samples = np.array([first, second, third], dtype=float)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("settled level: the samples are not finite")
+    early, late = samples[1] - samples[0], samples[2] - samples[1]
+    if abs(early) < 1e-6 or early * late <= 0 or abs(late) >= abs(early):
+        return float(samples[2])
+    ratio = late / early
+    return float(samples[2] + late * ratio / (1 - ratio))

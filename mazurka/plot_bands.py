@@ -61,7 +61,7 @@ def plot(folder, output):
         for band, (vreg, freq) in sorted(read_table(log).items()):
             axis.plot(vreg, freq, "o-", color=colours[band], markersize=2.5, linewidth=1)
         axis.axhspan(485, 721, color="grey", alpha=0.15, linewidth=0)
-        axis.set_title(f"{corner}, schematic", fontsize=9)
+        axis.set_title(f"{corner}, extracted ring", fontsize=9)
         axis.set_xlabel("VREG (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("ring frequency (MHz)")

@@ -54,9 +54,9 @@ def plot(folder, output):
         raise SystemExit("settle.txt must hold period, phase error, VC1, VC2 and VC3")
 
     figure, axes = plt.subplots(2, 3, figsize=(11.0, 5.0), sharex="col")
-    transistor_panels(axes[:, 0], first, "first transistor run, schematic")
+    transistor_panels(axes[:, 0], first, "first transistor run, extracted ring")
     settling_panels(axes[:, 1], settling)
-    transistor_panels(axes[:, 2], second, "second transistor run, schematic")
+    transistor_panels(axes[:, 2], second, "second transistor run, extracted ring")
     figure.suptitle("Loop bench at 700 MHz: +100 ps reference step, settling, settled start", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)

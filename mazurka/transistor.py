@@ -457,11 +457,11 @@ def loop_presets(measurements, presets=None):
                    "vc1": entry["vc1_v"], "vc2_coarse": entry["vc2_v"], "vc3": entry["vc3_v"],
                    "tau_slope_ns_per_v": entry["tau_slope_s_per_v"] * 1e9,
                    "ring_start": entry.get("ring_start", RING_START), "supply_state": entry.get("supply_state"),
-                   "pulse_to_e0_s": entry.get("pulse_to_e0_s")}
+                   "vc1_settled": entry.get("vc1_settled"), "pulse_to_e0_s": entry.get("pulse_to_e0_s")}
     elif "pulse_to_e0_s" not in presets and "pulse_to_e0_ps" in presets:
         presets = dict(presets, pulse_to_e0_s=presets["pulse_to_e0_ps"] * 1e-12)
     missing = [key for key in ("band", "vrefc", "delay_code", "vc1", "vc2_coarse", "vc3", "tau_slope_ns_per_v",
-                               "supply_state", "pulse_to_e0_s") if presets.get(key) is None]
+                               "supply_state", "vc1_settled", "pulse_to_e0_s") if presets.get(key) is None]
     if missing:
         raise LoopError("the presets lack " + ", ".join(missing))
     return presets
@@ -473,8 +473,11 @@ def run_loop(setting, measurements, presets=None, phase_step=PHASE_STEP, folder=
     steps = pump_steps(measurements)
     figures, cpu = {}, {}
 
-    # First transistor run: started in lock, VC1 offset, reference step
-    start = dict(presets, vc1=presets["vc1"] + VC1_OFFSET * steps["vc1"], vc2=presets["vc2_coarse"], vc3=presets["vc3"])
+    # First transistor run: started in lock, VC1 offset, reference step. The
+    # transistor runs start from the settled supply, where the free ring needs
+    # vc1_settled, and take the model's VC1 moves from there.
+    start = dict(presets, vc1=presets["vc1_settled"] + VC1_OFFSET * steps["vc1"], vc2=presets["vc2_coarse"],
+                 vc3=presets["vc3"])
     wave, cpu["first"] = simulate(setting, folder / "first", "first", FIRST_PERIODS, start, phase_step)
     check_held(wave, setting.vdd, start)
     first, u, vc2 = judge_first(wave, setting.vdd, steps, phase_step)
@@ -494,7 +497,8 @@ def run_loop(setting, measurements, presets=None, phase_step=PHASE_STEP, folder=
 
     # Second transistor run: from the end of the settling run, VC2 corrected by u
     slope = presets["tau_slope_ns_per_v"] * 1e-9
-    second_start = dict(presets, vc1=settling.vc1, vc3=settling.vc3, vc2=vc2 - u / slope)
+    second_start = dict(presets, vc1=presets["vc1_settled"] + settling.vc1 - presets["vc1"], vc3=settling.vc3,
+                        vc2=vc2 - u / slope)
     figures["s_vc2_start_v"] = second_start["vc2"]
     wave, cpu["second"] = simulate(setting, folder / "second", "second", SECOND_PERIODS, second_start)
     check_held(wave, setting.vdd, second_start)

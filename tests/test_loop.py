@@ -42,13 +42,16 @@ def test_output_vector_matches_the_wrapper():
     assert names[-4:] == ["en1", "en2", "en3", "boot"]
 
 
-def test_presets_need_the_supply_state():
+def test_presets_need_the_settled_supply_state():
     entry = {"band": 7, "vrefc": 21, "dl_code": 3, "vc1_v": 0.9, "vc2_v": 0.8, "vc3_v": 1.3, "tau_slope_s_per_v": -2e-9,
              "pulse_to_e0_s": 0.84e-9}
     with pytest.raises(transistor.LoopError):
         transistor.loop_presets({"modes": {"7": entry}})
-    found = transistor.loop_presets({"modes": {"7": dict(entry, supply_state={"vreg": 1.2})}})
+    with pytest.raises(transistor.LoopError):
+        transistor.loop_presets({"modes": {"7": dict(entry, supply_state={"vreg": 1.2})}})
+    found = transistor.loop_presets({"modes": {"7": dict(entry, supply_state={"vreg": 1.2}, vc1_settled=0.95)}})
     assert found["delay_code"] == 3 and found["tau_slope_ns_per_v"] == pytest.approx(-2.0)
+    assert found["vc1_settled"] == 0.95 and found["vc1"] == 0.9
     with pytest.raises(transistor.LoopError):
         transistor.loop_presets({"modes": {}})
 

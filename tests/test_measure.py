@@ -342,3 +342,36 @@ def test_placing_delay_rejects_missing_edges():
         measure.placing_delay([5e-9], [4e-9], 1e-9, 0.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.placing_delay([5e-9], [2e-9, 1e-9], 1e-9, 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# settled_level
+# ------------------------------------------------------------------------------
+
+def settling(final, start, tau, times):
+    return [final + (start - final) * math.exp(-t / tau) for t in times]
+
+
+def test_settled_level_of_a_falling_exponential():
+    samples = settling(1.2117, 1.2345, 500e-9, (100e-9, 200e-9, 300e-9))
+    assert measure.settled_level(*samples) == pytest.approx(1.2117, abs=1e-9)
+
+
+def test_settled_level_of_a_rising_exponential():
+    samples = settling(0.652, 0.600, 150e-9, (100e-9, 200e-9, 300e-9))
+    assert measure.settled_level(*samples) == pytest.approx(0.652, abs=1e-9)
+    # taken in reverse order the steps grow, so nothing is extrapolated
+    assert measure.settled_level(*reversed(samples)) == pytest.approx(samples[0])
+
+
+def test_settled_level_keeps_a_still_or_ringing_node():
+    assert measure.settled_level(1.0, 1.0, 1.0) == 1.0
+    assert measure.settled_level(1.0, 1.01, 1.005) == 1.005
+    assert measure.settled_level(0.5, 0.5000004, 0.5000006) == 0.5000006
+
+
+def test_settled_level_rejects_garbled_samples():
+    with pytest.raises(MeasureError):
+        measure.settled_level(1.0, float("nan"), 1.1)
+    with pytest.raises(MeasureError):
+        measure.settled_level(1.0, 1.1, float("inf"))

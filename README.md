@@ -18,47 +18,47 @@ REF_CLK > REFBUF ─ REFB ─┬─> PULSEGEN ─ PULSE ─┬─> RING (5 lvt i
                              pulse gating of ACC2 and ACC3, two-flop synchronisers on DER1-3 and POL, DIV16 counter, registers
 ```
 
-Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junction areas and estimated wire loads. `circuits/ilcm.spice` connects them and is included by the benches. The register map is generated from `regs/registers.toml` into the SystemVerilog register block, the C header (`sw/include/ilcm_regs.h`), the model's register view and `doc/registers.rst`. Behavioural stand-ins for bring-up are kept in `behavioural/` and are never part of a signed-off netlist.
+Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junction areas and estimated wire loads. `circuits/ilcm.spice` connects them and is included by the benches. The ring block (`circuits/ring.spice`: the five stages, the injection switch, its gate driver and the slope control) is drawn by `layout/ring.py`, and its capacitance-only extraction replaces the schematic in every bench, so its schematic carries no wire estimate. The register map is generated from `regs/registers.toml` into the SystemVerilog register block, the C header (`sw/include/ilcm_regs.h`), the model's register view and `doc/registers.rst`. Behavioural stand-ins for bring-up are kept in `behavioural/` and are never part of a signed-off netlist.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model, as the last column says. Each names the bench and corner that made it. Every figure comes from the clean-clone sign-off run of this release (`signoff run signoff/ilcm.toml`, CI's own command); `signoff sim signoff/ilcm.toml BENCH --corner CORNER` repeats one bench at one corner. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the model or from transistor benches in which the ring is its drawn layout's capacitance-only extraction and every other block its schematic ("extracted" in the last column), unless the column says "schematic" (a bench without the ring). Each names the bench and corner that made it. The block and model figures come from the clean-clone sign-off run of the drawn ring (`signoff run signoff/ilcm.toml`, CI's own command). The loop bench's transistor runs now start from a settled supply (section 4), and their figures come from `signoff sim signoff/ilcm.toml loop --corner CORNER` on this release, the command that repeats one bench at one corner. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 The following table lists the closed loop and the model at 700 MHz unless a mode is named.
 
 | figure | tt | ss | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.65 / 0.78 / 0.92 MHz | 0.67 / 0.83 / 0.97 MHz | 0.94 / 0.90 / 0.86 MHz | 0.5 to 2 MHz | model | model |
-| phase margin, 500 / 600 / 700 MHz | 76.5 / 74.5 / 72.1 deg | 73.2 / 69.3 / 63.8 deg | 73.9 / 74.4 / 74.8 deg | at least 55 deg | model | model |
-| frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 14.2 / 24.3 / 40.8 | 19.5 / 39.7 / 97.0 | 16.8 / 22.2 / 27.2 | at least 10 | model | model |
-| frequency over slope-loop bandwidth, least of three modes | 8.8e3 | 6.2e3 | 9.3e3 | at least 100 | model | model |
-| lock time after reset release, 500 / 600 / 700 MHz | 61.2 / 74.6 / 60.3 us | 64.6 / 58.5 / 52.7 us | 70.9 / 64.1 / 64.6 us | at most 200 us | model (RTL in Icarus around the corner's model) | model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 0.67 ps | 1.61 ps | 0.53 ps | at most 8 ps at ss | model | model, estimate |
-| transistor loop locked (two-run method) | 1 | 1 | 1 | 1 | loop | schematic and model |
-| cycles per reference period, first transistor run | 7 in every period | 7 in every period | 7 in every period | exactly 7 | loop, first run | schematic |
-| realignment of the +100 ps step, first transistor run | 0.65 | 0.57 | 0.72 | | loop, first run | schematic |
-| model against transistors after the +100 ps step | 143 % | 140 % | 166 % | at most 20 % | loop, first run and agreement run | schematic and model |
-| reference spur, second transistor run | -26.6 dBc | -32.3 dBc | -23.9 dBc | at most -35 dBc with the extracted ring | loop, second run | schematic |
-| supply power, second transistor run | 2.41 mW | 2.20 mW | 2.71 mW | at most 5 mW at tt (stretch 3) | loop, second run | schematic |
-| in-loop duty of CLK_OUT | 49.6 to 53.1 % | 48.7 to 52.5 % | 50.1 to 54.4 % | 45 to 55 % | loop, second run | schematic |
-| CPU of the first / second transistor run | 245 / 172 s | 219 / 171 s | 393 / 370 s | | loop | |
+| frequency-loop bandwidth, 500 / 600 / 700 MHz | 0.67 / 0.83 / 0.92 MHz | 0.73 / 0.84 / 0.94 MHz | 0.77 / 0.75 / 0.87 MHz | 0.5 to 2 MHz | model | model, extracted |
+| phase margin, 500 / 600 / 700 MHz | 76.0 / 73.9 / 72.3 deg | 71.5 / 69.0 / 66.3 deg | 75.9 / 75.9 / 74.5 deg | at least 55 deg | model | model, extracted |
+| frequency over offset-loop bandwidth, 500 / 600 / 700 MHz | 14.3 / 25.1 / 39.6 | 19.0 / 35.9 / 83.7 | 13.7 / 18.5 / 27.4 | at least 10 | model | model, extracted |
+| frequency over slope-loop bandwidth, least of three modes | 8.3e3 | 6.8e3 | 10.0e3 | at least 100 | model | model, extracted |
+| lock time after reset release, 500 / 600 / 700 MHz | 56.1 / 73.2 / 49.1 us | 51.0 / 64.4 / 56.1 us | 65.0 / 73.2 / 56.1 us | at most 200 us | model (RTL in Icarus around the corner's model) | model, extracted |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 0.60 ps | 1.11 ps | 0.51 ps | at most 8 ps at ss | model | model, extracted, estimate |
+| transistor loop locked (two-run method) | 1 | 1 | 1 | 1 | loop | extracted and model |
+| cycles per reference period, first transistor run | 7 in every period | 7 in every period | 7 in every period | exactly 7 | loop, first run | extracted |
+| realignment of the +100 ps step, first transistor run | 0.66 | 0.56 | 0.67 | | loop, first run | extracted |
+| model against transistors after the +100 ps step | 9.1 % | 727 % | 20.2 % | at most 20 % | loop, first run and agreement run | extracted and model |
+| reference spur, second transistor run | -36.4 dBc | -39.7 dBc | -40.6 dBc | at most -35 dBc (stretch -40) | loop, second run | extracted |
+| supply power, second transistor run | 2.43 mW | 2.21 mW | 2.72 mW | at most 5 mW at tt (stretch 3) | loop, second run | extracted |
+| in-loop duty of CLK_OUT | 49.9 to 51.9 % | 48.8 to 51.9 % | 50.6 to 51.0 % | 45 to 55 % | loop, second run | extracted |
+| CPU of the first / second transistor run | 359 / 215 s | 256 / 179 s | 485 / 457 s | | loop | |
 
 The following table lists the block figures behind the specification's rows and the project's own rows.
 
 | figure | tt | ss | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| band coverage, low end | 322.4 MHz | 245.6 MHz | 445.1 MHz | at most 485 MHz | bands | schematic |
-| band coverage, high end | 1806 MHz | 1316 MHz | 2307 MHz | at least 721 MHz | bands | schematic |
-| least overlap of adjacent bands | 0.901 | 0.851 | 0.920 | at least 0.25 band | bands | schematic |
-| fastest band at VREG 1.45 V | 1672 MHz | 1285 MHz | 2138 MHz | at least 1260 MHz at ss (DR-30) | bands | schematic |
+| band coverage, low end | 276.3 MHz | 210.5 MHz | 380.1 MHz | at most 485 MHz (462 at ff, DR-30) | bands | extracted |
+| band coverage, high end | 1386 MHz | 1010 MHz | 1782 MHz | at least 721 MHz | bands | extracted |
+| least overlap of adjacent bands | 0.928 | 0.891 | 0.939 | at least 0.25 band | bands | extracted |
+| fastest band at VREG 1.45 V on its regulator | 1276 MHz | 981 MHz | 1646 MHz | at least 757 MHz at ss (DR-30) | bands | extracted |
 | delay-line span | 2.11 to 4.51 ns | 2.68 to 4.53 ns | 1.79 to 4.72 ns | 2.8 to 4.1 ns inside | vcdl | schematic |
-| VREG line sensitivity, VDD 50 mV below and above the corner | 4.00 mV/V | 8.61 mV/V | 4.38 mV/V | at most 10 mV/V | supply | schematic |
+| VREG line sensitivity, VDD 50 mV below and above the corner | 4.06 mV/V | 8.85 mV/V | 4.38 mV/V | at most 10 mV/V | supply | extracted |
 | delay-line supply sensitivity, three modes | 0.060 to 0.064 ps/mV | 0.20 to 0.37 ps/mV | 0.084 to 0.100 ps/mV | at most 0.1 ps/mV | vcdl_supply | schematic |
-| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.20 / 0.18 mV | 0.16 / 0.14 mV | 0.23 / 0.20 mV | at most 0.4 mV | ldo_ripple | schematic |
-| realignment fraction at 100 ps, early / late ring | 0.72 / 0.62 | 0.38 / 0.31 | 0.85 / 0.80 | 0.2 to 0.8 | injection | schematic |
-| lock range, low / high | 1.77 / 4.05 % | 1.00 / 2.99 % | 2.38 / 3.16 % | at least 2 % each | injection | schematic |
-| slope balance VC3, delta span over 0.5 to 1.3 V | 0.858 V, 6.4 ps | 0.838 V, 12.5 ps | 0.859 V, 7.3 ps | 0.5 to 1.3 V, at least 2 ps | slope | schematic |
-| SOUT polarity, right / wrong phase, three modes, and sampling margin | 1 / 0, 227 ps | 1 / 0, 277 ps | 1 / 0, 200 ps | 1 / 0, at least 100 ps | polsense | schematic |
+| VREG ripple at 100 MHz, injected ring / 50 mV on VDD | 0.19 / 0.13 mV | 0.14 / 0.16 mV | 0.18 / 0.22 mV | at most 0.4 mV | ldo_ripple | extracted |
+| realignment fraction at 100 ps, early / late ring | 0.54 / 0.58 | 0.33 / 0.39 | 0.88 / 0.84 | 0.2 to 0.8 | injection | extracted |
+| lock range, low / high | 1.60 / 3.20 % | 0.82 / 2.67 % | 2.41 / 3.81 % | at least 2 % each | injection | extracted |
+| slope balance VC3, delta span over 0.5 to 1.3 V | 0.766 V, 5.6 ps | 0.850 V, 6.1 ps | 0.878 V, 9.5 ps | 0.5 to 1.3 V, at least 2 ps | slope | extracted |
+| SOUT polarity, right / wrong phase, three modes, and sampling margin | 1 / 0, 186 ps | 1 / 0, 257 ps | 1 / 0, 136 ps | 1 / 0, at least 100 ps | polsense | extracted |
 | pump step up / down, tracking | at least 0.59 fC | at least 0.59 fC | at least 0.59 fC | at least 0.5 fC | acc | schematic |
 | pump up against down | 42.5 % | 45.9 % | 37.6 % | at most 20 % | acc | schematic |
 | pump parasitic residual | 29.4 % | 30.8 % | 44.2 % | at most 10 % of a step | acc | schematic |
@@ -69,40 +69,72 @@ The following table lists the block figures behind the specification's rows and 
 | samples that differ from their own edge's decision | 0 of 9 | 0 of 9 | 0 of 9 | 0 | edges | schematic |
 | prescaler ratio at 1 GHz | 16 | 16 | 16 | 16 | div16 | schematic |
 
+The polarity figures come from `signoff sim signoff/ilcm.toml polsense --corner CORNER` on this release, after the bench was mended for the drawn ring (doc/notes, "polsense: the bench lost its way on the drawn ring at ss").
+
 The logic bench (`python3 -m rtl.bench`, Icarus around the model at the tt parameters, no corner) ran 14 cases with no failed check, and the reset test found no unknown output. LOCK rose 50 to 77 us after reset release or restart in every case that locks, CAL_FAIL was set in the three cases where calibration cannot succeed, and the band-search fault gave 43 failed checks.
 
-The four planted faults of the sign-off run were each caught in the clean-clone run. The band-search comparison inverted in the RTL gave 43 failed checks of the logic bench, the sequencer's band code left without a reset gave 2 unknown outputs in the reset test, the band bank's MSB sized as its LSB put the bands out of order at every corner, and the ACC1 pump mirror at four times its ratio moved the model's frequency-loop bandwidth to 2.6 to 4.0 MHz at every corner, past its 2 MHz limit (at ss, 700 MHz the loop is unstable, with a margin of -6 degrees).
+The five planted faults were each caught in the clean-clone run. The band-search comparison inverted in the RTL gave 43 failed checks of the logic bench, the sequencer's band code left without a reset gave 2 unknown outputs in the reset test, the band bank's MSB sized as its LSB put the bands out of order at every corner, and the ACC1 pump mirror at four times its ratio moved the model's frequency-loop bandwidth to 2.7 to 3.7 MHz at every corner, past its 2 MHz limit. In the drawn ring's own configuration, the injection switch drawn without the contact on its gate head failed LVS.
 
-The loop and model figures come from `signoff run signoff/ilcm.toml` in a clean clone of this release (CI's own command). Every model row is met in every mode at every corner. In both transistor runs VREG falls by 3 to 5 mV from its starting state and the free ring runs about 1 % slow, so the lock point drifts by 120 to 150 ps over the run at tt and ff and through a whole ring period at ss. The model's agreement run does not carry that drift, and its comparison with the first run stays open with the settling of the presets. The reference spur of the second transistor run is far from its row, which asks for the extracted ring, and stays open.
+Every model row is met in every mode at every corner. The transistor loop locks at every corner, and the reference spur of the second run meets its row at every corner once the runs start from the settled supply (doc/notes, "Loop: the supply crept through the transistor runs"); in the sign-off run before that change the spur was -25.6, -31.8 and -23.8 dBc. The model's agreement with the first transistor run is met at tt only. At ss the transistor ring realigns by 0.56 where the model's beta curve gives 0.33, so the model's phase error after the step is several times the transistor's, and at ff it misses by 0.2 %. Both stay open.
 
-The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, schematic, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench of the clean-clone sign-off run, by `python3 -m mazurka.plot_lock`). Both transistor runs show the output phase moving by about 140 ps over the run while every period holds seven cycles, which is the drift of the falling VREG listed under blocks-supply-settling. The third plot is the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`).
+The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench, by `python3 -m mazurka.plot_lock`), the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`) and the drawn ring (ring_layout.png, by `python3 -m mazurka.plot_layout`). The tuning curves and the phase noise come from the clean-clone sign-off run of the drawn ring, and the lock transient from the tt loop bench run of this release.
 
-## 3. Loop bench
+## 3. Drawn ring
+
+The ring block is drawn by `layout/ring.py`, a klayout.db script run by `make layout`, which writes `build/layout/ring.gds` (never committed). The script places the kit's devices and draws every wire at explicit coordinates. The five lvt stages stand in a row, each inverter's nfet on the VSS row and its pfet in the VREG well directly above five ring tracks of equal length, with lvt dummies at both ends of both rows. Neighbouring ring tracks carry nodes 72 degrees apart in phase, never opposite ones. The injection switch follows the last dummy and reaches N1 and N2 by equal columns, and its gate driver stands next to it so that GATE and the hold node stay short. The slope control follows, with stacked devices joined by li links. The other nets run on one met1 channel between the n row and the VDD well's p row, where switching tracks alternate with quiet ones. The two bias capacitors and the window capacitor share one VSS plate above the ring's p row, and the three xhigh_po resistors stand beside the rows. Taps run the length of every row under met1 straps for VSS, VREG and VDD, and every port is labelled on metal in the top cell. The picture is `doc/plots/ring_layout.png` (`make layout-plot`).
+
+The first floorplan ran every net through one tall channel and left the injection gate dead on the extraction (GATE never rose, realignment 0.01 at tt). The driver and the slope window were resized together with the new floorplan, and the 1 x 1 capacitor on the hold node was removed, because the drawn wiring now does its work (doc/notes, "ring: the drawn injection gate never rose").
+
+The following table lists the drawn ring's own sign-off (`signoff run signoff/ring.toml`, the ring alone, capacitance-only extraction).
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and netgen | 52 devices and 11 ports match |
+| extracted wiring capacitance | 168.7 fF |
+| area (ring.area_um2) | 1770 um2 (77.5 x 22.8 um) |
+| free-running frequency at VREG 1.45 V with the fastest band's load (ring_top) | 1303 MHz tt, 998 MHz ss, 1674 MHz ff, against at least 721 MHz |
+| planted fault: the injection switch's gate contact left out | caught by LVS |
+
+The extraction was measured against the schematic at every corner with benches bands, injection and slope: the extracted figures come from the clean-clone sign-off run, the schematic ones from `signoff sim signoff/ilcm.toml BENCH --corner CORNER --schematic` on the same sources. The frequencies are those of the band that the injection bench trims to 700 MHz on the extracted ring (band 7 at tt and ff, band 3 at ss), at the three VREFC codes of bench bands. K_T and beta are each taken at its own trimmed band.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| frequency at VREG 1.02 / 1.26 / 1.52 V, extracted over schematic | 0.784 / 0.790 / 0.790 | 0.746 / 0.752 / 0.761 | 0.778 / 0.787 / 0.793 |
+| K_T at 700 MHz, extracted / schematic | 2186 / 2797 ps/V | 1832 / 2060 ps/V | 2981 / 3005 ps/V |
+| beta early, extracted / schematic | 0.54 / 0.67 | 0.33 / 0.33 | 0.88 / 0.81 |
+| beta late, extracted / schematic | 0.58 / 0.73 | 0.39 / 0.47 | 0.84 / 0.82 |
+| delta against VC3, extracted / schematic | 7.3 / -0.08 ps/V | 11.6 / 0.02 ps/V | 16.9 / 0.45 ps/V |
+
+The drawn ring runs at 0.75 to 0.79 of its schematic in the 700 MHz band and at 0.72 at the top of the coverage, above the 0.6 below which the stages would have been resized. The frequency step was left as it was, since the model's bandwidth and phase margin hold in every mode at every corner with the extracted gains. The schematic alone no longer moves delta with VC3: the hold node and the slope window of the drawn ring take 8 to 10 fF from their wiring, the resized driver and window were set on the extraction, and without that wiring the windows close before the slope paths act. The extraction is therefore the reference for the slope control, and this is listed in signoff/pending (ring-window-capacitance).
+
+## 4. Loop bench
 
 The specification asks for the closed loop on transistors at tt, ss and ff, run until its phase error has settled. The whole transistor loop costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so a settling run of several thousand reference periods is out of reach, and the loop bench (`python3 -m mazurka.bench loop`) uses the two-run method of the specification:
 
 1. The block measurements of the corner that the loop needs at 700 MHz are made on transistors (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T).
 2. The first transistor run simulates the whole loop for eleven reference periods, started in lock in the tracking state with VC1 offset by 20 ACC1 steps and a +100 ps reference step at the fifth edge. The reference-domain logic runs inside it through ngspice's d_cosim with Icarus, started in tracking by the register map's bring-up override, so the pulse gating of ACC2 and ACC3, the gear, the injection enable and the synchronisers act as in the product. The run shows that every period after the first holds exactly N output cycles (counted between boundaries half a ring period from the mean output phase, DR-16), that each DER matches its own detector input measured from the edges, and that each pump moves its control with the sign of its DER. Its integrated phase error after the step is compared with the model's agreement run on the same presets, step and length (loop.step_error_pct).
+   Both transistor runs start from a settled supply. The bias, DAC and LDO nodes are sampled at 100, 200 and 300 ns of a free run and taken to the levels they approach (the LDO's source node creeps with a time constant near 540 ns), at two VC1 values 60 mV apart, and VC1 is found by a secant on the free ring run again from those levels. The first run starts at that VC1 plus the 20 steps.
 3. The settling run is the phase-domain model's sign-detector run with every parameter from the block measurements of the same corner (DR-18). It starts at injection-on in the acquisition gear and runs until the LOCK rule or the 150 us attempt timer.
-4. The second transistor run starts where the settling run ends, with VC2 corrected by the delay-line error that the first run measured from its own edges, and lasts seven periods with no step (DR-17). Spur, power and in-loop duty come from its last five periods.
+4. The second transistor run starts where the settling run ends (the model's VC1 moves added to the settled VC1), with VC2 corrected by the delay-line error that the first run measured from its own edges, and lasts seven periods with no step (DR-17). Spur, power and in-loop duty come from its last five periods.
 
 `loop.locked` is 1 only when the first run holds the count and every sign and the settling run meets the LOCK rule. The bench prints the CPU seconds of each part.
 
 A third transistor run, outside CI (`make loop-opposite`, tt, 60 periods, schematic), starts the whole loop on the wrong lock point with the sequencer in its injection state. The ring held the wrong point with POL low, and the sequencer dropped injection at its first polarity check as designed. The retry 16 periods later met a free ring that had drifted about 2 % below 700 MHz while every pump was off, slipped cycles and was dropped again, so acquisition was not reached. This stays open (signoff/pending, opposite-phase-run).
 
-## 4. Logic
+## 5. Logic
 
 The reference-domain logic (`rtl/`) is synthesisable SystemVerilog clocked by the buffered reference. It runs power-up, the delay-line trim, band search with the reach test at the end codes, the FLL on VREFC, offset acquisition, injection with the SOUT polarity check and retry, acquisition with all three pumps in the acquisition gear, and tracking with ACC2 and ACC3 pulsed once every M2 and M3 periods. LOCK is asserted when the DIV16 count equals 4N ±1 and DER1 and DER2 are each 25 to 75 % ones over two 64-period windows. Coarse VREFC tracking, loss of lock, the 150 us attempt timer, CAL_FAIL after three attempts or an unreachable target, and a restart on a mode write follow the architecture. The DIV16 count is taken in its own clock domain and crosses by a synchronised window and a held value, and DER1 to DER3 and POL pass two-flop synchronisers. The register map is in `doc/registers.rst`.
 
 The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL's loops around the model's plant at the tt parameters of `tests/cases/measurements_tt.json` and checks the sequence, the codes, the gating counts and LOCK in every case, and it runs the reset test, which fails on any unknown output after reset.
 
-## 5. Model
+## 6. Model
 
 The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus, and a cold start that never raises LOCK gives the run's length (400 us) as a lower bound, which fails its row. Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates from the ring's impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points, and are labelled so. `model/README.md` describes the equations and inputs.
 
-## 6. Use
+## 7. Use
 
-The project needs `signoff`, the sign-off tool installed on the design machines, ngspice with the SKY130 kit in `$PDK_ROOT`, Icarus Verilog and Yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which is printed by the tests.
+The project needs `signoff`, the sign-off tool installed on the design machines, ngspice with the SKY130 kit in `$PDK_ROOT`, Magic and Netgen (which signoff runs for the drawn ring), Icarus Verilog and Yosys. The layout script runs with `$PYTHON_EXE` where it is set, otherwise with `python3`, and needs the klayout module, which `make setup` installs from the package registry where it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which is printed by the tests.
 
 The transistor loop at the typical corner, its results, and a plot of its lock transient in `doc/plots/lock_transient.png`:
 
@@ -112,17 +144,18 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
     make setup test
 
-Other targets: `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
+Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
 
-Two clean-clone runs of `.ci/run` on the 8-core design machine took 44 and 58 minutes, the second on this release (it ended SIGNOFF OPEN, exit 0): 26 to 28 s of unit tests, 1724 and 2436 s for the sign-off spec check (the loop bench at ff being the longest item) and 864 and 1013 s for the four faults, of which the ACC1 fault reruns the whole model bench at every corner. The same decks took up to 45 % more CPU time in the second run. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. They took 13 to 17 CPU minutes a corner in the model bench, and the loop bench's two transistor runs 7 to 13 CPU minutes a corner.
+Clean-clone runs of `.ci/run` on the 8-core design machine took 44 and 58 minutes before the ring was drawn, and 71 minutes on the first commit with the drawn ring (spec check 3030 s, the four faults of signoff/ilcm.toml 1168 s, the drawn ring's own configuration 20 s), while other simulations shared the machine. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. The loop bench's two transistor runs take 3 to 8 CPU minutes each, and its presets, the settled supply included, 105 to 164 CPU seconds a corner.
 
-## 7. Repository
+## 8. Repository
 
 The repository is laid out as in the following table.
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level ilcm.spice |
+| layout/ | klayout.db drawing of the ring block |
 | behavioural/ | behavioural blocks for bring-up |
 | benches/ | block testbenches (plain ngspice decks) |
 | mazurka/ | block measurements, model and loop bench script, transistor runs, ring noise, plots |
@@ -134,4 +167,4 @@ The repository is laid out as in the following table.
 | tests/ | unit tests; test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review table, register map, design notes, plots |
 
-Every Python package that the specification names (NumPy, SciPy) is served by the package registry, and none was replaced. cocotb, matplotlib and pytest come from the same registry.
+Every Python package that the specification names (NumPy, SciPy) is served by the package registry, and none was replaced. cocotb, matplotlib, pytest and klayout come from the same registry.
