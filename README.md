@@ -22,7 +22,7 @@ Each leaf block is one SPICE subcircuit in `circuits/`, on kit devices with junc
 
 ## 2. Results
 
-Every figure below comes from the model or from transistor benches in which the ring is its drawn layout's capacitance-only extraction and every other block its schematic ("extracted" in the last column), unless the column says "schematic" (a bench without the ring). Each names the bench and corner that made it. The block and model figures come from the clean-clone sign-off run of the drawn ring (`signoff run signoff/ilcm.toml`, CI's own command). The loop bench's transistor runs now start from a settled supply (section 4), and their figures come from `signoff sim signoff/ilcm.toml loop --corner CORNER` on this release, the command that repeats one bench at one corner. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+Every figure below comes from the model or from transistor benches in which the ring is its drawn layout's capacitance-only extraction and every other block its schematic ("extracted" in the last column), unless the column says "schematic" (a bench without the ring). Each names the bench and corner that made it. Every figure comes from the clean-clone sign-off run of this release (`signoff run signoff/ilcm.toml`, CI's own command); `signoff sim signoff/ilcm.toml BENCH --corner CORNER` repeats one bench at one corner. The model figures take every parameter from block simulations of the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 The following table lists the closed loop and the model at 700 MHz unless a mode is named.
 
@@ -69,7 +69,7 @@ The following table lists the block figures behind the specification's rows and 
 | samples that differ from their own edge's decision | 0 of 9 | 0 of 9 | 0 of 9 | 0 | edges | schematic |
 | prescaler ratio at 1 GHz | 16 | 16 | 16 | 16 | div16 | schematic |
 
-The polarity figures come from `signoff sim signoff/ilcm.toml polsense --corner CORNER` on this release, after the bench was mended for the drawn ring (doc/notes, "polsense: the bench lost its way on the drawn ring at ss").
+Bench polsense was mended for the drawn ring before these figures were taken (doc/notes, "polsense: the bench lost its way on the drawn ring at ss").
 
 The logic bench (`python3 -m rtl.bench`, Icarus around the model at the tt parameters, no corner) ran 14 cases with no failed check, and the reset test found no unknown output. LOCK rose 50 to 77 us after reset release or restart in every case that locks, CAL_FAIL was set in the three cases where calibration cannot succeed, and the band-search fault gave 43 failed checks.
 
@@ -77,7 +77,7 @@ The five planted faults were each caught in the clean-clone run. The band-search
 
 Every model row is met in every mode at every corner. The transistor loop locks at every corner, and the reference spur of the second run meets its row at every corner once the runs start from the settled supply (doc/notes, "Loop: the supply crept through the transistor runs"); in the sign-off run before that change the spur was -25.6, -31.8 and -23.8 dBc. The model's agreement with the first transistor run is met at tt only. At ss the transistor ring realigns by 0.56 where the model's beta curve gives 0.33, so the model's phase error after the step is several times the transistor's, and at ff it misses by 0.2 %. Both stay open.
 
-The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench, by `python3 -m mazurka.plot_lock`), the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`) and the drawn ring (ring_layout.png, by `python3 -m mazurka.plot_layout`). The tuning curves and the phase noise come from the clean-clone sign-off run of the drawn ring, and the lock transient from the tt loop bench run of this release.
+The plots are in doc/plots/: the tuning curves of the 16 bands at tt, ss and ff (tuning_curves.png, bench bands, by `python3 -m mazurka.plot_bands`), the lock transient of the two transistor runs and the settling run at tt (lock_transient.png, loop bench, by `python3 -m mazurka.plot_lock`), the phase noise at 700 MHz by source at ss (phase_noise.png, model bench at ss, an estimate from the ring's impulse sensitivity and device noise, by `python3 -m model.plot_noise`) and the drawn ring (ring_layout.png, by `python3 -m mazurka.plot_layout`). All four come from the clean-clone sign-off run of this release or, for the lock transient, from the same loop bench at tt repeated by `signoff sim`, which gave the same figures.
 
 ## 3. Drawn ring
 
@@ -146,7 +146,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
 Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, and `make loop-opposite` starts the transistor loop on the wrong lock point.
 
-Clean-clone runs of `.ci/run` on the 8-core design machine took 44 and 58 minutes before the ring was drawn, and 71 minutes on the first commit with the drawn ring (spec check 3030 s, the four faults of signoff/ilcm.toml 1168 s, the drawn ring's own configuration 20 s), while other simulations shared the machine. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. The loop bench's two transistor runs take 3 to 8 CPU minutes each, and its presets, the settled supply included, 105 to 164 CPU seconds a corner.
+Clean-clone runs of `.ci/run` on the 8-core design machine took 44 and 58 minutes before the ring was drawn, 71 minutes on the first commit with the drawn ring while other simulations shared the machine, and 56 minutes on this release with the machine to itself (26 s of unit tests, spec check 2452 s, the four faults of signoff/ilcm.toml 890 s, the drawn ring's own configuration about 20 s). It ended SIGNOFF OPEN for signoff/ilcm.toml (every failure on signoff/pending) and SIGNOFF PASS for signoff/ring.toml, with exit 0. That is above the specification's 30-minute aim, and it stands in signoff/pending. The block measurements run their independent parts side by side, four ngspice runs at a time, each on one thread. The loop bench's two transistor runs take 3 to 8 CPU minutes each, and its presets, the settled supply included, 105 to 164 CPU seconds a corner.
 
 ## 8. Repository
 
