@@ -1,6 +1,6 @@
-div16 ratio at 300 MHz and 1 GHz on both inputs, hold and power
+div16 ratio from the delay-line ring to the fastest band, hold and power
 * ==============================================================================
-* div16.sp  divide ratio, hold and power
+* div16.sp  divide ratio over the input range, hold and power
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,6 +11,8 @@ div16 ratio at 300 MHz and 1 GHz on both inputs, hold and power
 .param f1   = 300e6
 .param sel  = 0
 .param off  = 60n
+.param on0  = 1
+.param on1  = 1
 
 .options method=trap
 
@@ -21,9 +23,9 @@ VDD   vdd  0   {vdd}
 VSEL  sel  0   {vdd*sel}
 VEN   en   0   pwl(0 0 5n 0 5.1n {vdd} {off} {vdd} {off+1e-10} 0)
 
-VCK0  ck0s 0   pulse(0 {vdd} 1n 50p 50p {0.5/f0-50p} {1/f0})
+VCK0  ck0s 0   pulse(0 {vdd*on0} 1n 50p 50p {0.5/f0-50p} {1/f0})
 RCK0  ck0s ck0 200
-VCK1  ck1s 0   pulse(0 {vdd} 1n 50p 50p {0.5/f1-50p} {1/f1})
+VCK1  ck1s 0   pulse(0 {vdd*on1} 1n 50p 50p {0.5/f1-50p} {1/f1})
 RCK1  ck1s ck1 200
 
 * ------------------------------------------------------------------------------
@@ -117,12 +119,95 @@ echo div_ratio_ck1 = $&r3
 echo hold_swing_v = $&hold
 
 * ------------------------------------------------------------------------------
+* Ratio over the input range, three output periods a rate
+* ------------------------------------------------------------------------------
+* CK1 runs at delay-line ring rates with CK0 held low, as in the trim, and CK0
+* at the ends of the band-search rates with CK1 held low. The last stages hold
+* their nodes for up to 40 ns at 100 MHz, so a leaking node shows as a period
+* of other than 16 edges.
+alterparam off=2u
+foreach case 0 1 2 3 4
+  if $case = 0
+    alterparam f1=100e6
+    alterparam sel=1
+  end
+  if $case = 1
+    alterparam f1=150e6
+  end
+  if $case = 2
+    alterparam f1=200e6
+  end
+  if $case = 3
+    alterparam f0=200e6
+    alterparam sel=0
+  end
+  if $case = 4
+    alterparam f0=1.8e9
+  end
+  if $case < 3
+    alterparam on0=0
+    alterparam on1=1
+    alterparam f0=1e9
+  else
+    alterparam on0=1
+    alterparam on1=0
+    alterparam f1=300e6
+  end
+  reset
+  if $case = 0
+    let stop = 850n
+  end
+  if $case = 1
+    let stop = 580n
+  end
+  if $case = 2
+    let stop = 440n
+  end
+  if $case = 3
+    let stop = 440n
+  end
+  if $case = 4
+    let stop = 60n
+  end
+  if $case < 4
+    tran 10p $&stop 0 25p
+  else
+    tran 10p $&stop
+  end
+  let half = v(vdd)[0]/2
+  if $case < 3
+    let clock = v(ck1)
+  else
+    let clock = v(ck0)
+  end
+  let high   = clock gt half
+  let points = length(high)
+  let rising = high[1,points-1] * (1 - high[0,points-2])
+  foreach edge 2 3 4
+    let tstart = -1
+    let tend   = -1
+    let next   = $edge + 1
+    meas tran tstart when v(q)=$&half rise=$edge
+    meas tran tend when v(q)=$&half rise=$&next
+    if tstart < 0 | tend < 0
+      echo error: no divided output in span case $case
+      quit 1
+    end
+    let inside = (time gt tstart) * (time le tend)
+    let count  = floor(mean(rising * inside[1,points-1]) * length(rising) + 0.5)
+    echo span_ratio = $&count
+  end
+end
+
+* ------------------------------------------------------------------------------
 * Power at 700 MHz on CK0, over four output periods
 * ------------------------------------------------------------------------------
 alterparam f0=700e6
 alterparam f1=700e6
 alterparam sel=0
 alterparam off=1u
+alterparam on0=1
+alterparam on1=1
 reset
 tran 10p 140n
 let half = v(vdd)[0]/2

@@ -26,6 +26,15 @@ XN5  N3   B     VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2  as=0
 * driven during a hold and the count restarts from a known state.
 XN6  O    RST   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Keepers on the three nodes that float low. At ff and 125 C an off pfet of
+* this stage leaks about 0.2 uA per um, enough to lift A, B or O past an nfet
+* threshold within about 10 ns, and the last stages hold for up to 40 ns on the
+* delay-line ring. Nodes that float high leak through nfets a thousand times
+* less and need none.
+XK1  B    O     N2   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ B low while O high; about 50 uA, a tenth of XN2
+XK2  A    CK    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ A low while CK high; slow enough to let B evaluate
+XK3  O    A     N3   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ O low while CK low, through XN5
+
 .ends div16_tspc
 
 * ------------------------------------------------------------------------------

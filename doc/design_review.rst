@@ -337,3 +337,9 @@ signoff/pending.
      - Both budgets restated from the measured gain. The injection's lock
        range must hold at least +-2 % at every corner, which covers one step.
      - Rows lock_range_low and lock_range_high of bench injection.
+   * - DR-49
+     - At ff and 125 C the prescaler's held nodes leak within about 10 ns,
+       so it miscounts the delay-line ring and the trim fails.
+     - serious
+     - An nfet keeper on each node that floats low.
+     - Row div16_span; crossing ff_hot.

@@ -33,13 +33,20 @@ class Crossing:
     temp: float
     passives: str
     about: str
+    benches: tuple = ()                        # only these benches, or every bench when empty
+
+    def runs(self, case):
+        return not self.benches or case.bench in self.benches
 
 
+# ff_hot holds the highest supply and temperature together, where the pfets of
+# the prescaler leak most; only its bench is run there.
 CROSSINGS = (
     Crossing("ss_cold",          "ss", 1.71, -40, "high", "slow transistors and passives, cold"),
     Crossing("ff_hot_low",       "ff", 1.71, 125, "low",  "fast transistors and passives, hot, low supply"),
     Crossing("ss_low_passives",  "ss", 1.71, 125, "low",  "slow transistors, low passives"),
     Crossing("ff_high_passives", "ff", 1.89, -40, "high", "fast transistors, high passives"),
+    Crossing("ff_hot",           "ff", 1.89, 125, "low",  "fast transistors and passives, hot, high supply", ("div16",)),
 )
 
 
@@ -194,6 +201,7 @@ class Outcome:
     fault: str = ""
     netlist: str = ""
     folder: str = ""
+    carried: bool = False                                          # rows read back from the previous document
 
 
 def parse_figures(body):
@@ -365,7 +373,7 @@ def sweep(crossings, cases):
         with open(log_path, "a") as stream:
             stream.write(line + "\n")
 
-    jobs = [(crossing, case) for crossing in crossings for case in cases]
+    jobs = [(crossing, case) for crossing in crossings for case in cases if crossing.runs(case)]
     for crossing in crossings:
         (FOLDER / "runs" / crossing.name).mkdir(parents=True, exist_ok=True)
     log(f"sweep of {len(jobs)} runs, {RUNS} at a time")
@@ -449,6 +457,20 @@ MENDS = (
       ("ss_low_passives",  "polarity_wrong",  "1",        "1"),
       ("ss_low_passives",  "polarity_margin", "104.4 ps", "126.3 ps"),
       ("ff_high_passives", "(run)",           "quits in mode 6", "quits in mode 6"))),
+    ("div16", "an nfet keeper (W 0.42 um, L 1 um) on each node of every TSPC stage that floats low, as in the "
+              "note on the prescaler's miscount of the delay-line ring at ff and 125 C. The values before it come "
+              "from the same bench on the divider without keepers, and ff_hot was added for this change.",
+     (("tt",               "span_ratio", "16",      "16"),
+      ("ss",               "span_ratio", "16",      "16"),
+      ("ff",               "span_ratio", "16",      "16"),
+      ("ss_cold",          "span_ratio", "16",      "16"),
+      ("ff_hot_low",       "span_ratio", "7 to 16", "16"),
+      ("ss_low_passives",  "span_ratio", "16",      "16"),
+      ("ff_high_passives", "span_ratio", "16",      "16"),
+      ("ff_hot",           "span_ratio", "0 to 16", "16"),
+      ("tt",               "power_uw",   "77.9",    "121.3"),
+      ("ss",               "power_uw",   "73.1",    "113.1"),
+      ("ff",               "power_uw",   "83.1",    "131.3"))),
 )
 
 # Rows that miss at tt, ss or ff as well, with their own open items
@@ -466,6 +488,9 @@ them. These runs are made outside CI by ``make crossings`` (``python3 -m
 mazurka.crossings``), two at a time on one ngspice thread each, and the runs and
 their log are kept in build/crossings/.
 """
+
+
+COUNT = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
 
 def cause(crossing, case, line):
@@ -495,11 +520,14 @@ def document(results, crossings=CROSSINGS, cases=CASES):
     out += heading("Crossed corners", "=") + INTRODUCTION.splitlines() + [""]
 
     out += heading("1. Crossings", "-")
-    out += ["The following table lists the four crossings. Resistors and capacitors move together, as the",
-            "kit's corners allow.", ""]
+    out += [f"The following table lists the {COUNT.get(len(crossings), len(crossings))} crossings. Resistors and "
+            "capacitors move together, as the", "kit's corners allow.", ""]
     out += rst_table(["crossing", "transistors", "VDD", "temperature", "passives", "case"],
                      [[c.name, c.process, f"{c.vdd:.2f} V", f"{c.temp:g} C", c.passives, c.about] for c in crossings])
     out += [""]
+    for crossing in [c for c in crossings if c.benches]:
+        out += [f"At {crossing.name} only bench {', '.join(crossing.benches)} is run, and the other benches have not "
+                "been run there.", ""]
 
     out += heading("2. Benches", "-")
     out += ["The following table lists the bench run for each block. Blocks without a bench of their own",
@@ -525,8 +553,13 @@ def document(results, crossings=CROSSINGS, cases=CASES):
                 f"{crossing.temp:g} C, {crossing.passives} passives).",
                 f"Each was made by ``signoff sim CONFIGURATION BENCH --corner {crossing.name} --samples 0``",
                 f"with the configuration of section 2, and its folder is build/crossings/runs/{crossing.name}/BENCH.", ""]
+        carried = [case.bench for case in cases if crossing.runs(case) and results[(crossing.name, case.bench)][0].carried]
+        if carried:
+            out += [f"The rows of {', '.join(carried)} are carried",
+                    "from the previous version of this document, because their runs are no longer in",
+                    "build/crossings/ and were not made again.", ""]
         table = []
-        for case in cases:
+        for case in [case for case in cases if crossing.runs(case)]:
             outcome, lines = results[(crossing.name, case.bench)]
             for index, line in enumerate(lines):
                 table.append([case.blocks if index == 0 else "", case.bench if index == 0 else "",
@@ -551,9 +584,9 @@ def document(results, crossings=CROSSINGS, cases=CASES):
     if MENDS:
         out += heading("5. Mends", "-")
         out += ["The following mends were made after the sweep. Each was checked with its block's bench at tt, ss",
-                "and ff and at the crossings, through a private configuration whose cell entry pointed at the",
-                "mended schematic, and that bench was then run again at the crossings by ``python3 -m",
-                "mazurka.crossings --bench BENCH`` on the mended circuit, which gave the rows of section 3.", ""]
+                "and ff and at the crossings before and after the change, and that bench was then run again at",
+                "the crossings by ``python3 -m mazurka.crossings --bench BENCH`` on the mended circuit, which gave",
+                "the rows of section 3.", ""]
         for block, change, figures in MENDS:
             out += [f"The following table lists the {block} bench before and after this change: {change}", ""]
             out += rst_table(["corner", "figure", "before", "after"], [list(item) for item in figures])
@@ -561,14 +594,60 @@ def document(results, crossings=CROSSINGS, cases=CASES):
     return "\n".join(out)
 
 
-def collect(crossings=CROSSINGS, cases=CASES):
+def carried_rows(text):
+    """{(crossing, bench): (outcome, lines)} read back from the tables of section 3 of a written document."""
+    found = {}
+    crossing = None
+    cells = []
+
+    def flush():
+        if crossing is None or not cells:
+            return
+        if len(cells) != 8:
+            raise CrossingError(f"a result row of {crossing} has {len(cells)} cells, not 8")
+        blocks, bench, row, figure, value, limit, verdict, netlist = cells
+        if bench == "bench":
+            return
+        if bench:
+            found[(crossing, bench)] = (Outcome(netlist=netlist, carried=True), [])
+        elif not found or list(found)[-1][0] != crossing:
+            raise CrossingError(f"a result row of {crossing} comes before its bench")
+        key = [key for key in found if key[0] == crossing][-1]
+        status, _, note = verdict.partition(" (")
+        if note and not note.endswith(")"):
+            raise CrossingError(f"unreadable verdict at {crossing}: {verdict}")
+        found[key][1].append(Line(row, figure, value, limit, status, note[:-1]))
+
+    for line in text.split("\n4. Misses and errors")[0].splitlines():
+        heading_found = re.match(r"^3\.\d+ (\w+)$", line)
+        item = re.match(r"^   \* - (.*)$", line)
+        more = re.match(r"^     - (.*)$", line)
+        if heading_found:
+            flush()
+            crossing, cells = heading_found[1], []
+        elif item:
+            flush()
+            cells = [item[1].strip()]
+        elif more and crossing:
+            cells.append(more[1].strip())
+    flush()
+    return found
+
+
+def collect(crossings=CROSSINGS, cases=CASES, previous=None):
+    """Outcome and lines of every case: its saved run, else its rows in the previous document, else not run."""
     rows = {project: load_rows(config_path(project) if config_path(project).exists() else Path("signoff") / f"{project}.toml")
             for project in {case.config for case in cases}}
+    earlier = carried_rows(previous) if previous else {}
     results = {}
     for crossing in crossings:
-        for case in cases:
+        for case in [case for case in cases if crossing.runs(case)]:
+            key = (crossing.name, case.bench)
+            if not output_path(crossing, case).exists() and key in earlier:
+                results[key] = earlier[key]
+                continue
             outcome = read_case(crossing, case)
-            results[(crossing.name, case.bench)] = (outcome, judge_case(case, rows[case.config], outcome))
+            results[key] = (outcome, judge_case(case, rows[case.config], outcome))
     return results
 
 
@@ -594,11 +673,11 @@ def main(argv=None):
         write_configs()
         sweep(crossings, cases)
 
-    results = collect()
+    results = collect(previous=REPORT.read_text() if REPORT.exists() else None)
     REPORT.write_text(document(results))
     bad = 0
     for crossing in CROSSINGS:
-        for case in CASES:
+        for case in [case for case in CASES if crossing.runs(case)]:
             for line in results[(crossing.name, case.bench)][1]:
                 bad += line.status.startswith(("missed", "error"))
                 print(f"{crossing.name:<17} {case.bench:<11} {line.row:<20} {line.figure:<20} {line.value:<18} {line.limit:<28} {line.status} {line.note}".rstrip())

@@ -29,9 +29,9 @@ The datasheet, `doc/datasheet.rst`, gives every figure at tt, ss and ff with the
 | band coverage, every corner | 380 MHz at ff (low end), 1010 MHz at ss (high end) | 485 to 721 MHz covered | bands | extracted | met |
 | reference spur at 700 MHz, every corner | -46.4 dBc at tt (-47.4 ss, -52.0 ff) | at most -35 dBc (stretch -40) | loop, second run | extracted | met, stretch met |
 | output duty under mismatch, every corner | 47.8 % at ss | 45 to 55 % | buffer | extracted | met |
-| power at 700 MHz, tt | 2.44 mW | at most 5 mW (stretch 3) | loop, second run | extracted | met, stretch met |
+| power at 700 MHz, tt | 2.44 mW, analog blocks without the logic | at most 5 mW (stretch 3) | loop, second run | extracted | met; stretch met by the analog blocks alone |
 | integrated jitter, 10 kHz to 50 MHz, ss | 5.70 ps | at most 8 ps | model | model, estimate | met |
-| lock flag after reset release, every corner | 98.9 us at ss (700 MHz) | at most 200 us | model | model, RTL in Icarus | met |
+| lock flag after reset release, every corner | 98.9 us at ss (700 MHz) | at most 200 us | model | model, RTL in Icarus | met at tt, ss and ff; 500 MHz fails to trim at ff, 125 °C (crossing run) |
 | frequency-loop bandwidth, every corner and mode | 0.93 MHz at tt (500 MHz), 1.14 MHz at ff (500 MHz) | 0.5 to 2 MHz | model | model | met |
 | phase margin, every corner and mode | 63.0 deg at ss (700 MHz) | at least 55 deg | model | model | met |
 | model against transistors, +100 ps step | 61.3 % at tt (51.2 ss, 60.5 ff) | at most 20 % | loop, first run | extracted and model | open |
@@ -123,7 +123,7 @@ The bring-up library (`sw/`) is C11, built with gcc by `make sw` into `build/sw/
 
 ## 8. Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at four crossed corners (ss at -40 C, ff at 125 C and 1.71 V, ss with low passives, ff with high passives), and writes `doc/crossings.rst` with every result and the run that made it. The polarity sampler's delay resistor was lengthened from 3 to 3.25 um for ff at 125 C (doc/notes, "polsense: the sample came too close to E0 at ff hot and low supply"). Eleven cases stay listed in signoff/pending, among them the delay line that stops at code 6 at ss cold and ff with high passives, the injection's lock range below 2 % at three crossings, and the polarity sampler reading the wrong phase as right at ss with low passives. The crossing runs in `doc/crossings.rst` were made before ACC1's pulse was timed by the pump's bias and C1 was resized, so its acc rows are those of the fixed-width pulse, and the sweep of 48 runs was not made again (a start of it, stopped after its first two runs, took 1205 and 1803 s for bands and edges at ss cold on a loaded machine).
+`make crossings` runs each block's shortest bench once, outside CI, at four crossed corners (ss at -40 C, ff at 125 C and 1.71 V, ss with low passives, ff with high passives), and writes `doc/crossings.rst` with every result and the run that made it. The polarity sampler's delay resistor was lengthened from 3 to 3.25 um for ff at 125 C (doc/notes, "polsense: the sample came too close to E0 at ff hot and low supply"). The prescaler's TSPC stages got an nfet keeper on each node that floats low, because at ff and 125 C their pfets' leakage made them divide the delay-line ring by 8 or less (doc/notes, "div16: the held nodes leaked at ff and 125 C, and the trim counted the wrong line"), and the div16 bench alone is also run at a fifth crossing, ff at 125 C and 1.89 V, where that leakage is largest. Eleven cases stay listed in signoff/pending, among them the delay line that stops at code 6 at ss cold and ff with high passives, the injection's lock range below 2 % at three crossings, and the polarity sampler reading the wrong phase as right at ss with low passives. The crossing runs in `doc/crossings.rst` other than div16's were made before ACC1's pulse was timed by the pump's bias and C1 was resized, so its acc rows are those of the fixed-width pulse, and the sweep of 48 runs was not made again (a start of it, stopped after its first two runs, took 1205 and 1803 s for bands and edges at ss cold on a loaded machine).
 
 ## 9. Use
 
