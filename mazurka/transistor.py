@@ -226,6 +226,9 @@ def loop_deck(setting, folder, name, periods, start, phase_step=0.0, delay=0.0, 
         f".ic v(xdut.vc1)={start['vc1']:.6f} v(xdut.vc2)={start['vc2']:.6f} v(xdut.vc3)={start['vc3']:.6f}",
         ".ic " + " ".join(f"v(xdut.{node})={level:.6f}" for node, level in start["supply_state"].items()),
         ".ic " + " ".join(f"v(xdut.n{k + 1})={level}" for k, level in enumerate(levels)),
+        # DIV16's stages start as after a reset. With its keepers each stage is a
+        # latch, and the operating point at ff found no state for them.
+        ".ic " + " ".join(f"v(xdut.xdiv.o{k})=0" for k in range(1, 5)),
     ]
     table = Path(folder) / f"{name}.txt"
     control = ["set wr_singlescale", "set wr_vecnames", "set noaskquit",
