@@ -110,7 +110,10 @@ sw:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The block measurements that the model and loop benches share (mazurka/shared.py)
+# are made afresh in every sign-off run.
 signoff: layout | build
+	@rm -rf build/blocks
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
 	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \

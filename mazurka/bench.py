@@ -9,12 +9,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import blocks, spice, timingnoise
+from . import blocks, fixture, shared, spice, timingnoise
 from .measure import MeasureError
 from .spice import SimulationError
 
-LOOP_MODE   = 7
-LOCK_PARTS  = ("bands", "vrefc", "presets", "delay", "pumps", "slope", "beta")
+LOCK_PARTS  = ("bands", "vrefc", "presets", "delay", "pumps", "slope", "beta")   # mazurka.transistor alone
 LOCK_LIMIT  = 1800                  # seconds of one RTL lock run before it counts as failed
 MODE_ROWS   = ("bw_mhz", "pm_deg", "offset_ratio", "slope_ratio")
 
@@ -107,9 +106,25 @@ def read_lock(code, out, err):
 # Benches
 # ------------------------------------------------------------------------------
 
+def corner_measurements(setting):
+    """Every block measurement of the corner with the timing noise, made here
+    or taken from the other bench of the corner (shared.py)."""
+    def measure():
+        data = blocks.measure(setting)
+        timingnoise.add_to(setting, data)
+        return data
+
+    data, made_here = shared.measurements(setting, measure, fixture.KIT_CELLS)
+    if made_here:
+        print("note: block measurements made by this bench", flush=True)
+    else:
+        print("note: block measurements taken from the other bench of this corner, which made them with the "
+              "same inputs; their CPU seconds are that bench's", flush=True)
+    return data, made_here
+
+
 def run_model(setting):
-    data = blocks.measure(setting)
-    timingnoise.add_to(setting, data)
+    data, _ = corner_measurements(setting)
     path = setting.folder / "measurements.json"
     path.write_text(json.dumps(data, indent=1))
     for name, value in block_figures(data):
@@ -160,15 +175,20 @@ def run_model(setting):
 def run_loop(setting):
     from . import transistor
 
-    data = blocks.measure(setting, modes=(LOOP_MODE,), parts=LOCK_PARTS, supply_state=(LOOP_MODE,))
+    # The 700 MHz presets, the pump steps and the model's parameters come from
+    # the corner's whole set of block measurements, the model bench's own.
+    data, made_here = corner_measurements(setting)
     (setting.folder / "measurements.json").write_text(json.dumps(data, indent=1))
-    for part, seconds in data["cpu_s"].items():
-        say(f"cpu_{part}_s", seconds)
+    if made_here:
+        for part, seconds in data["cpu_s"].items():
+            say(f"cpu_{part}_s", seconds)
+    # Parts that fail without stopping the measurements (lock range, ring and
+    # timing noise) feed the model bench's rows only, which fails on them.
+    for reason in data.get("failures", []):
+        print(f"note: not read by this bench: {reason}", flush=True)
     for name, value in transistor.run_loop(setting, data).items():
         say(name, value)
-    for reason in data.get("failures", []):
-        print(f"loop bench: {reason}", file=sys.stderr)
-    return 1 if data.get("failures") else 0
+    return 0
 
 
 def export(source, destination, corner):
