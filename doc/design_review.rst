@@ -310,9 +310,10 @@ signoff/pending.
        run 11, so a loop bench with a second run passes 34 minutes before it
        repeats the model bench's measurements.
      - moderate
-     - The loop bench measures only what its own runs and the settling run
-       need, the second transistor run lasts seven periods, and every bench
-       prints the CPU seconds of each part.
+     - The loop bench reads the block measurements of its corner that the
+       model bench reads, made once for both (mazurka/shared.py), the second
+       transistor run lasts seven periods, and every bench prints the CPU
+       seconds of each part.
      - CPU seconds of each part printed by the model and loop benches, and
        the CPU table of the README.
    * - DR-30

@@ -7,9 +7,10 @@
 # measures, the other waits and reads the same file. The key is the content of
 # everything the measurements read (corner header, cell netlist without its
 # comments, top level, kit cells, the project's Python sources and the corner's
-# settings), so a changed input is measured again. A measurement that raised is
-# recorded with its error; the bench that waited fails with it and removes the
-# record, so a later run measures again.
+# settings) and the project's root, so a changed input is measured again and a
+# copy of the project (a planted fault's) never reads the original's store. A
+# measurement that raised is recorded with its error; the bench that waited
+# fails with it and removes the record, so a later run measures again.
 import fcntl
 import hashlib
 import json
@@ -36,6 +37,7 @@ def key(setting, kit_cells, environ=os.environ, root=ROOT):
         digest.update(f"{label}\0{len(text)}\0".encode())
         digest.update(text.encode())
 
+    add("root", str(Path(root).resolve()))
     add("header", Path(setting.header).read_text())
     add("netlist", _netlist_text(setting.netlist))
     add("top", Path(setting.top).read_text())

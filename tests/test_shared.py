@@ -34,6 +34,17 @@ def test_key_ignores_the_netlist_comments_and_follows_its_devices(tmp_path):
     assert shared.key(model, kit, ENV) != shared.key(model, kit, {"SIGNOFF_CORNER": "ss"})
 
 
+def test_key_differs_in_a_copy_of_the_project(tmp_path):
+    model = setting(tmp_path / "model")
+    kit = tmp_path / "model" / "kit.spice"
+    copy = tmp_path / "copy"
+    for folder in shared.SOURCES:
+        (copy / folder).mkdir(parents=True)
+        for path in (shared.ROOT / folder).glob("*.py"):
+            (copy / folder / path.name).write_text(path.read_text())
+    assert shared.key(model, kit, ENV) != shared.key(model, kit, ENV, root=copy)
+
+
 def test_second_bench_reads_what_the_first_made(tmp_path):
     calls = []
 

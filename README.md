@@ -27,22 +27,22 @@ The datasheet, `doc/datasheet.rst`, gives every figure at tt, ss and ff with the
 | row | worst figure | limit | bench | source | status |
 |---|---|---|---|---|---|
 | band coverage, every corner | 380 MHz at ff (low end), 1010 MHz at ss (high end) | 485 to 721 MHz covered | bands | extracted | met |
-| reference spur at 700 MHz, every corner | -46.4 dBc at tt (-47.4 ss, -52.0 ff) | at most -35 dBc (stretch -40) | loop, second run | extracted | met, stretch met |
+| reference spur at 700 MHz, every corner | -46.7 dBc at tt (-47.1 ss, -54.5 ff) | at most -35 dBc (stretch -40) | loop, second run | extracted | met, stretch met |
 | output duty under mismatch, every corner | 47.8 % at ss | 45 to 55 % | buffer | extracted | met |
-| power at 700 MHz, tt | 2.44 mW, analog blocks without the logic | at most 5 mW (stretch 3) | loop, second run | extracted | met; stretch met by the analog blocks alone |
+| power at 700 MHz, tt | 2.48 mW, analog blocks without the logic | at most 5 mW (stretch 3) | loop, second run | extracted | met; stretch met by the analog blocks alone |
 | integrated jitter, 10 kHz to 50 MHz, ss | 5.70 ps | at most 8 ps | model | model, estimate | met |
 | lock flag after reset release, every corner | 98.9 us at ss (700 MHz) | at most 200 us | model | model, RTL in Icarus | met at tt, ss and ff; 500 MHz fails to trim at ff, 125 °C (crossing run) |
-| frequency-loop bandwidth, every corner and mode | 0.93 MHz at tt (500 MHz), 1.14 MHz at ff (500 MHz) | 0.5 to 2 MHz | model | model | met |
+| frequency-loop bandwidth, every corner and mode | 0.92 MHz at tt (500 MHz), 1.14 MHz at ff (500 MHz) | 0.5 to 2 MHz | model | model | met |
 | phase margin, every corner and mode | 63.0 deg at ss (700 MHz) | at least 55 deg | model | model | met |
-| model against transistors, +100 ps step | 61.3 % at tt (51.2 ss, 60.5 ff) | at most 20 % | loop, first run | extracted and model | open |
+| model against transistors, +100 ps step | 56.8 % at tt (46.5 ss, 56.7 ff) | at most 20 % | loop, first run | extracted and model | open |
 | transistor loop locked, every corner | 1 at tt, ss and ff | 1 | loop | extracted and model | met |
 | logic bench failures, reset unknowns | 0 of 14 cases, 0 | 0 | logic | RTL | met |
-| routed logic violations, slack slow / fast | 0, 0.133 / 0.122 ns | 0, at least 0 | flow | flow extraction | met |
+| routed logic violations, slack slow / fast | 0, 0.132 / 0.123 ns | 0, at least 0 | flow | flow extraction | met |
 | die area | 0.213 mm2 | reported | area | drawn and estimated | reported |
 
 The jitter estimate holds the ring, the reference, the detector's sign, the delay line, the detector, the injection path, the level shifter with the output buffer (0.14 to 0.20 ps), VC1 and the regulator (doc/notes, "Model: jitter sources outside the ring"). It lacks the thermal noise of the kit's xhigh_po resistors, whose behavioural body .noise treats as noiseless. The delay line's own timing noise raised the detector's sigma from about 0.5 ps to 2.4 to 3.8 ps, and with one ACC1 capacitor the bandwidth then spread by 2.9 between ss and ff, because the pulse that drives ACC1 lasted a few gate delays and its charge followed the corner (0.46 fC up at ff against 1.23 fC at ss). That pulse is now timed by the pump's own bias, so its charge holds within 15 % over the corners, and ACC1's capacitor is 20 pF: the bandwidth is 0.93 to 1.14 MHz with at least 63.0 deg of margin in every mode at every corner (doc/notes, "accpulse: the frequency-loop pulse followed the corner's gate delays" and "Model: the ACC1 step sized again on the measured BBPD sigma"). The regulator is the largest jitter source at every corner.
 
-The block measurements of the model bench start from the settled supply, as the loop bench's transistor runs do. That brought the model's agreement with the transistors at ss from 727 % to 42.5 % (53.5 % once ACC1's step was made larger, 51.2 % with its bias-timed pulse), but the agreement at tt moved from 9.1 % to 60.2 % (61.3 % with the bias-timed pulse), so the row is open at every corner with three recorded attempts (doc/notes, "Agreement, attempt 1" to "3").
+The block measurements of the model bench start from the settled supply, as the loop bench's transistor runs do. That brought the model's agreement with the transistors at ss from 727 % to 42.5 % (53.5 % once ACC1's step was made larger, 51.2 % with its bias-timed pulse), but the agreement at tt moved from 9.1 % to 60.2 % (61.3 % with the bias-timed pulse, 56.8 % since the loop bench reads the model bench's measurements of all three modes), so the row is open at every corner with three recorded attempts (doc/notes, "Agreement, attempt 1" to "3").
 
 Six planted faults are run by sign-off. The band-search comparison inverted in the RTL gives failed checks of the logic bench, the sequencer's band code left without a reset gives unknown outputs in the reset test, the band bank's MSB sized as its LSB puts the bands out of order, the ACC1 pump mirror at four times its ratio moves the frequency-loop bandwidth of the short bandwidth bench past 2 MHz (4.10 MHz at tt), and lock polling of the bring-up library blind to CAL_FAIL fails its test. In the drawn ring's own configuration, the injection switch drawn without the contact on its gate head fails LVS.
 
@@ -81,7 +81,7 @@ The drawn ring runs at 0.75 to 0.79 of its schematic in the 700 MHz band and at 
 
 The specification asks for the closed loop on transistors at tt, ss and ff, run until its phase error has settled. The whole transistor loop costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so a settling run of several thousand reference periods is out of reach, and the loop bench (`python3 -m mazurka.bench loop`) uses the two-run method of the specification:
 
-1. The loop takes the corner's block measurements of the model bench, made on transistors, and reads their 700 MHz share (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T). The two benches of a corner make them once between them (`mazurka/shared.py`): the first to take the corner's lock in `build/blocks/` measures, the other waits and reads the same file, whose key is the content of every input (corner header, cell netlist, top level, kit cells, the project's Python sources and the corner's settings). `make signoff` empties `build/blocks/` first, so a sign-off run measures afresh, and the loop bench run alone pays for the whole set.
+1. The loop takes the corner's block measurements of the model bench, made on transistors, and reads their 700 MHz share (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T). The two benches of a corner make them once between them (`mazurka/shared.py`): the first to take the corner's lock in `build/blocks/` measures, the other waits and reads the same file, whose key is the content of every input (corner header, cell netlist, top level, kit cells, the project's Python sources and the corner's settings) and the project's root, so a copy of the project made for a planted fault measures for itself. `make signoff` empties `build/blocks/` first, so a sign-off run measures afresh, and the loop bench run alone pays for the whole set.
 2. The first transistor run simulates the whole loop for eleven reference periods, started in lock in the tracking state with VC1 offset by 20 ACC1 steps and a +100 ps reference step at the fifth edge. The reference-domain logic runs inside it through ngspice's d_cosim with Icarus, started in tracking by the register map's bring-up override, so the pulse gating of ACC2 and ACC3, the gear, the injection enable and the synchronisers act as in the product. The run shows that every period after the first holds exactly N output cycles (counted between boundaries half a ring period from the mean output phase, DR-16), that each DER matches its own detector input measured from the edges, and that each pump moves its control with the sign of its DER. Its integrated phase error after the step is compared with the model's agreement run on the same presets, step and length (loop.step_error_pct).
    Both transistor runs start from a settled supply. The bias, DAC and LDO nodes are sampled at 100, 200 and 300 ns of a free run and taken to the levels they approach (the LDO's source node creeps with a time constant near 540 ns), at two VC1 values 60 mV apart, and VC1 is found by a secant on the free ring run again from those levels. The first run starts at that VC1 plus the 20 steps.
 3. The settling run is the phase-domain model's sign-detector run with every parameter from the block measurements of the same corner (DR-18). It starts at injection-on in the acquisition gear and runs until the LOCK rule or the 150 us attempt timer.
@@ -99,17 +99,17 @@ The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL'
 
 The logic goes through the stock OpenROAD flow scripts at `$FLOW_HOME` on sky130hd by one short script (`flow/`, `make flow`), with CORNERS = slow fast on the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, synthesis on the slow view, and an SDC with the 100 MHz reference, the DIV16 clock at its fastest rate (the fastest band at ff over 16, 8.97 ns) and DER1 to DER3, POL and RST_N bounded as asynchronous inputs into their synchronisers. The routed database is then timed at each corner in an OpenROAD session of its own with a derate of 0.95 early and 1.05 late on cells and nets. The flow bench (`make -s flow-figures`) prints the worst of setup and hold slack at each corner and the violations, the sum of the detailed router's DRC, the antenna check and two KLayout decks on the final GDS (the platform's and the kit's full deck). `flow/README.md` lists the settings and constraints. The routed views stay in `build/flow/` and are never committed.
 
-The following table lists the flow bench's figures from the clean-clone sign-off run. The flow took 831 s of wall time on two cores with the machine otherwise idle, and 1834 s inside the clean-clone sign-off run, where it runs beside the simulations.
+The following table lists the flow bench's figures from the clean-clone sign-off run. The flow took 831 s of wall time on two cores with the machine otherwise idle, and 861 s inside the clean-clone sign-off run, where it runs beside the simulations.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | limit |
 |---|---|---|---|
-| worst setup slack | 0.370 ns | 4.498 ns | |
-| worst hold slack | 0.133 ns | 0.122 ns | |
-| worst of setup and hold (slack_slow_ns, slack_fast_ns) | 0.133 ns | 0.122 ns | at least 0 |
+| worst setup slack | 0.393 ns | 4.500 ns | |
+| worst hold slack | 0.132 ns | 0.123 ns | |
+| worst of setup and hold (slack_slow_ns, slack_fast_ns) | 0.132 ns | 0.123 ns | at least 0 |
 | violations (router DRC, antenna, platform deck, kit deck) | 0 (0, 0, 0, 0) | | 0 |
-| cells, cell area, core area | 3492, 31733 um2, 68706 um2 | | |
+| cells, cell area, core area | 3498, 31826 um2, 68706 um2 | | |
 
-The three misses met on the way, all on the band-search path at the slow corner, are in doc/notes ("flow: ..."). The band search's decision path, 0.37 ns of setup slack at slow, is the one that binds.
+The three misses met on the way, all on the band-search path at the slow corner, are in doc/notes ("flow: ..."). The band search's decision path, 0.39 ns of setup slack at slow, is the one that binds.
 
 ## 6. Model
 
@@ -139,7 +139,7 @@ The tests, as CI runs them (unit tests, `signoff run` on each configuration in `
 
 Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, `make loop-opposite` starts the transistor loop on the wrong lock point, `make flow` runs the logic through the OpenROAD flow, `make area` prints the area of every block, `make sw` builds the bring-up library, and `make crossings` runs the block benches at the crossed corners (outside CI).
 
-The last clean-clone run of `.ci/run` (commit 7dea50a, HOME empty, CI=true, the 8-core design machine with no other work) ended with exit 0 in 103.1 minutes and used 712.6 CPU-minutes (user 707.8, system 4.8), as `.ci/run` prints at its end. Its 537 unit tests passed in 99 s. signoff/ilcm.toml gave SIGNOFF OPEN: spec OPEN (48 of 57 items passed in 5312 s, every failure on signoff/pending), goals PASS and faults 5 of 5 caught in 726 s. signoff/ring.toml gave SIGNOFF PASS. The lock check is not applicable in a clone with no ../shared beside it. The spec check is bound by CPU, because signoff starts every corner's benches together and the model and loop benches each run four ngspice runs at a time. In that run the model bench's block measurements took 4700 to 5300 CPU seconds a corner, most of it in the settled supply and the realignment curve of three modes (doc/notes, "Model: CPU time of the block measurements"). The loop bench measured its blocks again for 700 MHz alone in about 2300 CPU seconds before its two transistor runs of about 900, because benches share no results. The ACC1 mirror fault is judged by the short bandwidth bench (section 6), so no fault runs the model bench again. On 2 cores the same work would take about six hours against the 120 minutes that CI allows, and the aim is at most 180 CPU-minutes, so ci-time stays in signoff/pending.
+The last clean-clone run of `.ci/run` (commit 91f6838, HOME empty, CI=true, the 8-core design machine with no other work) ended with exit 0 in 48.5 minutes and used 279.3 CPU-minutes (user 275.5, system 3.8), as `.ci/run` prints at its end. Its 551 unit tests passed in 64 s. signoff/ilcm.toml gave SIGNOFF OPEN: spec OPEN (49 of 58 items passed in 2296 s, every failure on signoff/pending), goals PASS and faults 5 of 5 caught in 526 s. signoff/ring.toml gave SIGNOFF PASS. The lock check is not applicable in a clone with no ../shared beside it. The model and loop benches of a corner share one set of block measurements (section 4), which took 1810 to 2470 CPU seconds a corner in that run, most of it in the realignment curve and the settled supply of three modes (doc/notes, "Model: CPU time of the block measurements"), and the loop's two transistor runs took 345 to 930 CPU seconds a corner. The CPU seconds of a run grow with the machine's load: the model bench's delay-table deck took 43 s alone and about 105 s as one of eight side by side (doc/notes, "CI: the loop bench measured its blocks again"). The ACC1 mirror fault is judged by the short bandwidth bench (section 6), so no fault runs the model bench again. The aim is at most 180 CPU-minutes, which 2 cores would finish within the 120 minutes that CI allows, so ci-time stays in signoff/pending.
 
 ## 10. Repository
 

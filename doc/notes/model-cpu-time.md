@@ -24,4 +24,4 @@ The following table gives the CPU seconds of each part of the block measurements
 
 In the clean-clone run of .ci/run of this release, without the hold runs and with six beta points, the model bench repeated the datasheet's figures at its digits at every corner: bandwidth 0.93 / 1.05 / 1.08 MHz at tt, phase margin 63.0 deg at ss at the least, jitter 4.18 / 5.70 / 3.22 ps and lock time 98.9 us at ss at the most. Its block measurements took 5303 CPU seconds at tt and 4696 at ss in that run, where the three corners' loop and model benches shared eight cores (the realignment 1566 and 1312, the supply 1328 and 1242).
 
-What is left is measured per mode. The settled supply runs two free-ring runs of 300 and 100 ns for each mode and an injected run as long as the first transistor run, and the realignment curve runs three injected runs a mode. The loop bench repeats the 700 MHz share of both. Measuring the supply creep once, at 700 MHz, and scaling it to the other modes by their ring currents, would cut the largest part. That is a change of method, so it needs the model's rows and the loop's agreement checked at every corner.
+What is left is measured per mode. The settled supply runs two free-ring runs of 300 and 100 ns for each mode and an injected run as long as the first transistor run, and the realignment curve runs three injected runs a mode. The loop bench reads the 700 MHz share of both from the model bench's measurements of its corner (note: CI: the loop bench measured its blocks again). Measuring the supply creep once, at 700 MHz, and scaling it to the other modes by their ring currents, would cut the largest part. That is a change of method, so it needs the model's rows and the loop's agreement checked at every corner.
