@@ -5,12 +5,14 @@
 # the 700 MHz share of the same measurements. Sign-off starts both benches of a
 # corner together, so both ask this store: the first to take the corner's lock
 # measures, the other waits and reads the same file. The key is the content of
-# everything the measurements read (corner header, cell netlist without its
-# comments, top level, kit cells, the project's Python sources and the corner's
-# settings) and the project's root, so a changed input is measured again and a
-# copy of the project (a planted fault's) never reads the original's store. A
-# measurement that raised is recorded with its error; the bench that waited
-# fails with it and removes the record, so a later run measures again.
+# the corner header, the cell netlist without its comments, the top level, the
+# kit cells, the project's Python sources and the corner's settings, with the
+# project's root, so a changed project input is measured again and a copy of
+# the project (a planted fault's) never reads the original's store. The kit's
+# model files and ngspice itself are not in the key; make signoff empties the
+# store, so every sign-off run measures afresh. A measurement that raised is
+# recorded with its error; the bench that waited fails with it and removes the
+# record, so a later run measures again.
 import fcntl
 import hashlib
 import json
@@ -30,7 +32,7 @@ def _netlist_text(path):
 
 
 def key(setting, kit_cells, environ=os.environ, root=ROOT):
-    """Hex digest of every input of the corner's block measurements."""
+    """Hex digest of the project's inputs of the corner's block measurements (not the kit's model files)."""
     digest = hashlib.sha256()
 
     def add(label, text):

@@ -81,7 +81,7 @@ The drawn ring runs at 0.75 to 0.79 of its schematic in the 700 MHz band and at 
 
 The specification asks for the closed loop on transistors at tt, ss and ff, run until its phase error has settled. The whole transistor loop costs about 6 CPU seconds per simulated nanosecond at the tolerances that resolve one accumulator step, so a settling run of several thousand reference periods is out of reach, and the loop bench (`python3 -m mazurka.bench loop`) uses the two-run method of the specification:
 
-1. The loop takes the corner's block measurements of the model bench, made on transistors, and reads their 700 MHz share (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T). The two benches of a corner make them once between them (`mazurka/shared.py`): the first to take the corner's lock in `build/blocks/` measures, the other waits and reads the same file, whose key is the content of every input (corner header, cell netlist, top level, kit cells, the project's Python sources and the corner's settings) and the project's root, so a copy of the project made for a planted fault measures for itself. `make signoff` empties `build/blocks/` first, so a sign-off run measures afresh, and the loop bench run alone pays for the whole set.
+1. The loop takes the corner's block measurements of the model bench, made on transistors, and reads their 700 MHz share (band, VREFC code and VC1 on the free-running ring and its regulator, delay-line code and VC2, VC3 at the slope balance, beta against phase error, pump steps, K_T). The two benches of a corner make them once between them (`mazurka/shared.py`): the first to take the corner's lock in `build/blocks/` measures, the other waits and reads the same file, whose key is the content of the corner header, the cell netlist, the top level, the kit cells, the project's Python sources and the corner's settings, with the project's root, so a copy of the project made for a planted fault measures for itself. The kit's model files and ngspice are not in the key. `make signoff` empties `build/blocks/` first, so a sign-off run measures afresh, and the loop bench run alone pays for the whole set.
 2. The first transistor run simulates the whole loop for eleven reference periods, started in lock in the tracking state with VC1 offset by 20 ACC1 steps and a +100 ps reference step at the fifth edge. The reference-domain logic runs inside it through ngspice's d_cosim with Icarus, started in tracking by the register map's bring-up override, so the pulse gating of ACC2 and ACC3, the gear, the injection enable and the synchronisers act as in the product. The run shows that every period after the first holds exactly N output cycles (counted between boundaries half a ring period from the mean output phase, DR-16), that each DER matches its own detector input measured from the edges, and that each pump moves its control with the sign of its DER. Its integrated phase error after the step is compared with the model's agreement run on the same presets, step and length (loop.step_error_pct).
    Both transistor runs start from a settled supply. The bias, DAC and LDO nodes are sampled at 100, 200 and 300 ns of a free run and taken to the levels they approach (the LDO's source node creeps with a time constant near 540 ns), at two VC1 values 60 mV apart, and VC1 is found by a secant on the free ring run again from those levels. The first run starts at that VC1 plus the 20 steps.
 3. The settling run is the phase-domain model's sign-detector run with every parameter from the block measurements of the same corner (DR-18). It starts at injection-on in the acquisition gear and runs until the LOCK rule or the 150 us attempt timer.
