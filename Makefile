@@ -61,6 +61,8 @@ regs:
 measurements: layout | build
 	$(SIGNOFF) sim signoff/ilcm.toml model --corner tt | tee build/model-tt.txt
 	$(PYTHON) -m mazurka.bench export build/signoff/ilcm.sim.model/spec/model/tt/measurements.json tests/cases/measurements_tt.json --corner tt
+	$(SIGNOFF) sim signoff/ilcm.toml model --corner ss --at temp=-40 --out build/signoff/ilcm.sim.ss_cold | tee build/model-ss-cold.txt
+	$(PYTHON) -m mazurka.bench export build/signoff/ilcm.sim.ss_cold/spec/model/ss_temp_-40.0/measurements.json tests/cases/measurements_ss_cold.json --corner ss
 
 plots: layout-plot
 	$(PYTHON) -m mazurka.plot_bands build/signoff/ilcm doc/plots/tuning_curves.png

@@ -344,3 +344,9 @@ signoff/pending.
      - serious
      - An nfet keeper on each node that floats low.
      - Row div16_span; crossing ff_hot.
+   * - DR-50
+     - At ss, 1.71 V and -40 C, 700 MHz never raised LOCK: the line ended
+       acquisition 5 to 10 ps long, beyond its tracking step's reach.
+     - serious
+     - Before LOCK, ACC2 alone reacquires in the acquisition gear.
+     - Row lock_time_ss_cold; logic case ss_cold_700.

@@ -22,6 +22,7 @@ T_REF          = 10e-9
 MODES          = (5, 6, 7)
 VREG_POINTS    = (1.00, 1.225, 1.45)      # bottom, middle and top of the VREG window
 VREG_MIDDLE    = 1.225
+RING_LONG_STOP = 80e-9                     # holds six rising edges of N5 down to about 75 MHz
 VC2_GRID       = (0.5, 0.9, 1.3)
 VC2_MIDDLE     = 0.9
 STEPS_A_PERIOD = 100
@@ -376,6 +377,15 @@ def delay_point(vc2, taus, goal, span=(0.3, 1.5), middle=VC2_MIDDLE):
     return float(level), slope, bool(roots)
 
 
+def held_before_slip(delays, ring_period):
+    """Count of leading periods that hold one lock point: the first PULSE-to-E0
+    delay that moves by more than a quarter ring period from the one before it
+    is a slipped cycle, and it and every later period are left out."""
+    delays = _finite(delays, "PULSE to E0", 1)
+    jumps = np.flatnonzero(np.abs(np.diff(delays)) > 0.25 * ring_period)
+    return int(jumps[0]) + 1 if jumps.size else int(delays.size)
+
+
 def slope_line(vc3, deltas, span=SLOPE_SPAN):
     """Straight line of delta against VC3 and its zero: (slope, offset, vc3 balance, balanced)."""
     vc3 = _finite(vc3, "VC3", 5)
@@ -403,6 +413,7 @@ class Blocks:
         self.found = {}
         self.presets = {}
         self.phase_misses = []
+        self.slips = []
         self.failures = []
 
     @property
@@ -481,9 +492,18 @@ class Blocks:
                         f"let current{index} = -iring", f"print current{index}"]
         return self.deck("free-running ring on a source", "\n".join(body), "\n".join(control))
 
-    def ring_frequencies(self, name, runs, stop=32e-9):
+    def ring_frequencies(self, name, runs, stop=32e-9, long_stop=RING_LONG_STOP):
+        """(frequencies, currents) of runs. A deck in which a run gives no sixth
+        rising edge of N5 within stop (the slowest bands at VREG 1.0 V on slow,
+        cold silicon) is run again with every run lasting long_stop."""
         def deck(group, part):
-            found = spice.values(self.simulate(f"{name}_{part}", self.ring_deck(group, stop)))
+            try:
+                log = self.simulate(f"{name}_{part}", self.ring_deck(group, stop))
+            except SimulationError:
+                if not too_short(self.folder / f"{name}_{part}.log"):
+                    raise
+                log = self.simulate(f"{name}_{part}_long", self.ring_deck(group, long_stop))
+            found = spice.values(log)
             missing = [index for index in range(len(group)) if f"freq{index}" not in found or f"current{index}" not in found]
             if missing:
                 raise SimulationError(f"{name}_{part}: runs {missing} gave no frequency")
@@ -1107,16 +1127,23 @@ class Blocks:
         pulses = pulses[(pulses > start) & (pulses < stop - T_REF)]
         if pulses.size < 5:
             raise SimulationError(f"slope, mode {mode}: too few pulses")
-        first = np.array([sout[sout > pulse][0] - pulse for pulse in pulses if np.any(sout > pulse)])
-        p["pulse_to_e0_ps"] = float(np.median(first)) * 1e12
-        p["ring_start"] = state
         t = wave["time"]
-        deltas, vc3 = [], []
+        first, deltas, vc3 = [], [], []
         for pulse in pulses:
             after = sout[sout > pulse][:5]
             if after.size == 5:
+                first.append(after[0] - pulse)
                 deltas.append((after[2] - after[0]) - (after[4] - after[2]))
                 vc3.append(np.interp(pulse, t, wave["v(vc3)"]))
+        # A ring that slips a cycle during the ramp (a lock range narrower than
+        # the ramp's pull) is fitted on the periods before the slip, and the
+        # slip is reported.
+        held = held_before_slip(first, T_REF / mode)
+        if held < len(first):
+            self.slips.append((mode, f"slope{mode}", vc3[held], held))
+        first, deltas, vc3 = first[:held], deltas[:held], vc3[:held]
+        p["pulse_to_e0_ps"] = float(np.median(first)) * 1e12
+        p["ring_start"] = state
         slope, offset, balance, balanced = slope_line(vc3, deltas)
         p.update(vc3=balance, vc3_balanced=balanced, delta_fit_ps=[slope * 1e12, offset * 1e12],
                  delta_span_ps=[round(min(deltas) * 1e12, 3), round(max(deltas) * 1e12, 3)])
@@ -1317,12 +1344,26 @@ class Blocks:
         if self.phase_misses:
             result["phase_misses"] = [{"mode": mode, "run": name, "pulse_to_e0_periods": round(lag, 3)}
                                       for mode, name, lag in self.phase_misses]
+        if self.slips:
+            result["slips"] = [{"mode": mode, "run": name, "vc3_v": round(float(level), 4), "periods_held": held}
+                               for mode, name, level, held in self.slips]
         return result
 
 
 # ------------------------------------------------------------------------------
 # Accumulator charges from the pump waveform
 # ------------------------------------------------------------------------------
+
+def too_short(log_path):
+    """True when every fault of a ring run's log is a period measure that found
+    too few edges of N5 ('out of interval') and what follows from it."""
+    if not log_path.is_file():
+        return False
+    log = log_path.read_text(errors="replace")
+    problems = spice.check_log(log)
+    return "out of interval" in log and all(
+        "out of interval" in line or re.search(r"\bspan\b|\bfreq\d+\b", line) for line in problems)
+
 
 def pump_charges(time, vc, vc_unbiased, pattern, first, period, cal_charge=PUMP_CAL_A * PUMP_CAL_S):
     """Charge per pulse of one accumulator from its VC waveform.

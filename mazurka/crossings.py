@@ -75,8 +75,10 @@ CASES = (
 )
 
 LEFT_OUT = (
-    ("loop, model, opposite", "the closed loop and the model's block measurements, which simulate the whole multiplier for tens of CPU minutes a corner"),
-    ("logic",                 "RTL around the tt model, on which no corner bears"),
+    ("loop, opposite",        "the closed loop, which simulates the whole multiplier for tens of CPU minutes a corner"),
+    ("model",                 "its block measurements simulate the whole multiplier for tens of CPU minutes a corner; signoff run "
+                              "runs it at ss_cold alone, for the row lock_time_ss_cold of signoff/ilcm.toml (datasheet, section 6.2)"),
+    ("logic",                 "RTL around the tt model, on which no corner bears, and one cold start at 700 MHz around the ss_cold model (case ss_cold_700)"),
     ("acc_tight",             "the acc pump again with tolerances ten times tighter"),
     ("vcdl_supply",           "a second delay-line bench, while vcdl holds the span rows of the specification"),
     ("supply",                "a second regulator bench, about four times as long as ldo_ripple"),

@@ -288,15 +288,23 @@ def placing_delay(pulses, sout, ring_period, lag):
 # Settled level of a slow node
 # ------------------------------------------------------------------------------
 
+SETTLE_RATIO_MAX = 0.99   # steps shrinking by less than this are taken as a mode of a hundred spacings
+
+
 def settled_level(first, second, third):
     """Level that three samples at equal spacing approach, for one
     exponential mode (Aitken's extrapolation). Where the steps do not shrink
-    with one sign, or are under 1 uV, the last sample is returned as it is."""
+    with one sign, or are under 1 uV, the last sample is returned as it is.
+    The ratio of the steps is taken as at most SETTLE_RATIO_MAX, a time
+    constant of about a hundred spacings: a ramp, or a mode that the samples'
+    last digits cannot tell from one, moves by at most 99 of its last steps,
+    not without bound. The slowest node that is meant to be extrapolated, the
+    regulator's source node, has a ratio of up to 0.97 at ss."""
     samples = np.array([first, second, third], dtype=float)
     if not np.all(np.isfinite(samples)):
         raise MeasureError("settled level: the samples are not finite")
     early, late = samples[1] - samples[0], samples[2] - samples[1]
     if abs(early) < 1e-6 or early * late <= 0 or abs(late) >= abs(early):
         return float(samples[2])
-    ratio = late / early
+    ratio = min(late / early, SETTLE_RATIO_MAX)
     return float(samples[2] + late * ratio / (1 - ratio))

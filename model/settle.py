@@ -15,6 +15,7 @@ from .plant import Controls, Plant
 WINDOW = 64
 ATTEMPT_PERIODS = 15000            # 150 us attempt timer
 DER_ONES = (0.25, 0.75)
+REOFFSET_WAIT = 4                  # periods before a change of DER2 ends the offset reacquisition
 
 
 def presets(parameters, ratio, vc1_offset_steps=0):
@@ -25,12 +26,14 @@ def presets(parameters, ratio, vc1_offset_steps=0):
     return controls, voltages
 
 
+def balanced(der):
+    low, high = DER_ONES
+    return low <= np.mean(der) <= high
+
+
 def lock_window(counts, der1, der2, ratio):
     """LOCK rule over one window: DIV16 count 4N +-1, DER1 and DER2 each 25 to 75 percent ones."""
-    low, high = DER_ONES
-    return (abs(sum(counts) - 4 * ratio) <= 1
-            and low <= np.mean(der1) <= high
-            and low <= np.mean(der2) <= high)
+    return abs(sum(counts) - 4 * ratio) <= 1 and balanced(der1) and balanced(der2)
 
 
 # ------------------------------------------------------------------------------
@@ -84,17 +87,23 @@ def settling_run(parameters, ratio, vc1_offset_steps=0, start_phase_s=None, gati
     first = None
     changed = [False, False]
     tracking_start = None
+    reoffset = None                # (first period, DER2 side) while ACC2 alone is in the acquisition gear
     passed = 0
     lock_period = -1
     window = []
 
     for k in range(limit_periods):
-        # Acquisition gear ungated, tracking gear gated by M2 and M3
+        # Acquisition gear ungated, tracking gear gated by M2 and M3; in the
+        # offset reacquisition ACC2 alone, in the acquisition gear
         tracking = tracking_start is not None
-        controls.gear = 0 if tracking else 1
         since = k - tracking_start if tracking else 0
-        controls.en2 = int(not tracking or since % m2 == 0)
-        controls.en3 = int(not tracking or since % m3 == 0)
+        if reoffset is not None:
+            controls.gear, controls.en1, controls.en2, controls.en3 = 1, 0, 1, 0
+        else:
+            controls.gear = 0 if tracking else 1
+            controls.en1 = 1
+            controls.en2 = int(not tracking or since % m2 == 0)
+            controls.en3 = int(not tracking or since % m3 == 0)
         seen = plant.period(controls)
 
         for name, value in (("der1", seen.der1), ("der2", seen.der2), ("der3", seen.der3), ("vc1", seen.vc1),
@@ -110,15 +119,26 @@ def settling_run(parameters, ratio, vc1_offset_steps=0, start_phase_s=None, gati
                 tracking_start = k + 1
             continue
 
-        # LOCK over two consecutive 64-period windows of tracking
+        # Offset reacquisition until DER2 leaves the side of its last window
+        if reoffset is not None:
+            if k - reoffset[0] >= REOFFSET_WAIT and seen.der2 != reoffset[1]:
+                reoffset = None
+            continue
+
+        # LOCK over two consecutive 64-period windows of tracking. Before it, a
+        # window with DER1 balanced and DER2 on one side starts the offset
+        # reacquisition, as the sequencer does.
         window.append((len(seen.div_edges), seen.der1, seen.der2))
         if len(window) == WINDOW:
             counts, der1, der2 = zip(*window)
-            passed = passed + 1 if lock_window(counts, der1, der2, ratio) else 0
+            good = lock_window(counts, der1, der2, ratio)
+            passed = passed + 1 if good else 0
             window = []
             if passed >= 2:
                 lock_period = k + 1
                 break
+            if balanced(der1) and not balanced(der2):
+                reoffset = (k + 1, int(np.mean(der2) > DER_ONES[1]))
 
     record = {name: np.array(values) for name, values in record.items()}
     tau = plant.tau(controls)

@@ -93,6 +93,7 @@ module ilcm_sequencer #(
     localparam logic [3:0] STATE_RETUNE   = 4'd11;
     localparam logic [3:0] STATE_FAIL     = 4'd12;
     localparam logic [3:0] STATE_MANUAL   = 4'd13;
+    localparam logic [3:0] STATE_REOFFSET = 4'd14;
 
     // -------------------------------------------------------------------------
     // Windows and codes
@@ -128,6 +129,7 @@ module ilcm_sequencer #(
     logic        der1_moved;
     logic        der2_moved;
     logic        der1_step;
+    logic        offset_side;
     logic [8:0]  der1_run;
     logic [13:0] der2_run;
     logic [6:0]  ones1;
@@ -220,7 +222,7 @@ module ilcm_sequencer #(
     assign window_good   = count_ok && (der1_balanced || !cal_freq) && (der2_balanced || !cal_offset);
 
     assign lock_state    = (state == STATE_TRACK) || (state == STATE_RETUNE) || (state == STATE_MANUAL);
-    assign attempt_state = (state >= STATE_BAND) && (state <= STATE_RETUNE);
+    assign attempt_state = ((state >= STATE_BAND) && (state <= STATE_RETUNE)) || (state == STATE_REOFFSET);
     assign result_here   = measuring && count_done;
 
     // -------------------------------------------------------------------------
@@ -312,6 +314,7 @@ module ilcm_sequencer #(
             der1_moved     <= 1'b0;
             der2_moved     <= 1'b0;
             der1_step      <= 1'b0;
+            offset_side    <= 1'b0;
             der1_run       <= 9'd0;
             der2_run       <= 14'd0;
             ones1          <= 7'd0;
@@ -594,6 +597,15 @@ module ilcm_sequencer #(
                                 streak <= 2'd0;
                             end
 
+                            // Before LOCK, a window with DER1 balanced and DER2 on one
+                            // side sends the offset loop back to its acquisition gear.
+                            if (state == STATE_TRACK && !lock && cal_offset
+                                && (der1_balanced || !cal_freq) && !der2_balanced) begin
+                                state       <= STATE_REOFFSET;
+                                timer       <= 16'd0;
+                                offset_side <= (ones2 > ONES_HIGH);
+                            end
+
                             slope_streak  <= der3_balanced ? ((slope_streak == 2'd0) ? 2'd1 : 2'd2) : 2'd0;
                             slope_settled <= der3_balanced && slope_streak != 2'd0;
 
@@ -659,6 +671,25 @@ module ilcm_sequencer #(
                     end
 
                     // ---------------------------------------------------------
+                    // Offset reacquisition before LOCK, injection on
+                    // ---------------------------------------------------------
+                    // The offset loop acquires against the free ring before
+                    // injection, and the frequency loop then moves 2T by up to
+                    // about 10 ps. Its tracking step moves the line by a few ps
+                    // an attempt where the line's gain is least (code 0 at the
+                    // top of VC2, slow silicon at -40 C), so ACC2 alone takes
+                    // the acquisition gear, ACC1 and ACC3 held, until DER2
+                    // leaves the side of its last window.
+                    STATE_REOFFSET: begin
+                        timer <= timer + 16'd1;
+                        if (timer > DER_START[15:0] && der2 != offset_side) begin
+                            enter(STATE_TRACK);
+                            der1_run <= 9'd0;
+                            der2_run <= 14'd0;
+                        end
+                    end
+
+                    // ---------------------------------------------------------
                     // Calibration failed, ring free-running, count kept fresh
                     // ---------------------------------------------------------
                     STATE_FAIL: begin
@@ -695,8 +726,9 @@ module ilcm_sequencer #(
     // The search holds its last result until a new start, so its code is
     // used only while a search runs or ends.
     assign searching  = search_active || search_done;
-    assign pump_state = (state == STATE_OFFSET) || (state == STATE_ACQUIRE) || lock_state;
-    assign auto_gear  = (state == STATE_OFFSET) || (state == STATE_ACQUIRE) || (state == STATE_RETUNE);
+    assign pump_state = (state == STATE_OFFSET) || (state == STATE_ACQUIRE) || (state == STATE_REOFFSET) || lock_state;
+    assign auto_gear  = (state == STATE_OFFSET) || (state == STATE_ACQUIRE) || (state == STATE_REOFFSET)
+                        || (state == STATE_RETUNE);
 
     always_comb begin
         case (gear_override)
@@ -707,7 +739,7 @@ module ilcm_sequencer #(
 
         en1_next = cal_freq && ((state == STATE_ACQUIRE) || lock_state);
         en2_next = cal_offset && (gear_next || gate2 == 8'd0)
-                   && ((state == STATE_OFFSET) || (state == STATE_ACQUIRE)
+                   && ((state == STATE_OFFSET) || (state == STATE_ACQUIRE) || (state == STATE_REOFFSET)
                        || (state == STATE_TRACK) || (state == STATE_MANUAL));
         en3_next = cal_slope && (gear_next || gate3 == 11'd0)
                    && ((state == STATE_ACQUIRE) || (state == STATE_TRACK) || (state == STATE_MANUAL));
@@ -763,7 +795,7 @@ module ilcm_sequencer #(
             en3     <= 1'b0;
         end else begin
             en      <= (state != STATE_OFF);
-            inj_en  <= (state == STATE_INJECT) || (state == STATE_ACQUIRE) || lock_state;
+            inj_en  <= (state == STATE_INJECT) || (state == STATE_ACQUIRE) || (state == STATE_REOFFSET) || lock_state;
             gear    <= gear_next;
             preset  <= !pump_state && (state != STATE_INJECT) && (state != STATE_DROP);
             osc     <= (state == STATE_TRIM);

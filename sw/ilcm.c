@@ -306,6 +306,7 @@ int ilcm_band_search(ilcm_t *device, unsigned max_polls, ilcm_status_t *status)
         case ILCM_STATE_INJECT:
         case ILCM_STATE_DROP:
         case ILCM_STATE_ACQUIRE:
+        case ILCM_STATE_REOFFSET:
         case ILCM_STATE_TRACK:
         case ILCM_STATE_RETUNE:
             return finish(device, ILCM_OK, poll, status);

@@ -2,6 +2,7 @@
 # test_blocks.py  figures of the block measurements
 # ==============================================================================
 import math
+import re
 
 import numpy as np
 import pytest
@@ -469,3 +470,104 @@ def test_unbiased_copy_rewires_its_own_nodes():
                             "ratio={acc2_ratio}"]
     with pytest.raises(SimulationError):
         blocks.unbiased_copy(line.replace("IBIAS", "IB2"), 2)
+
+
+# ------------------------------------------------------------------------------
+# Ring runs too short for the slowest bands
+# ------------------------------------------------------------------------------
+
+SHORT_LOG = """Error: measure  span  trig(TARG) : out of interval
+Warning from checkvalid: vector span is not available or has zero length.
+Error: RHS "4 / span" invalid
+ meas tran span trig v(N5) val=0.500000 rise=2 targ v(N5) val=0.500000 rise=6 failed!
+current0 = 5.0e-05
+"""
+
+
+class FakeSetting:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.71
+
+    def preamble(self, top=False):
+        return "* preamble"
+
+
+class FakeRuns(blocks.Blocks):
+    """The ring runs answered from a table: a deck whose stop is shorter than
+    a run's need fails as ngspice fails, with the log written first."""
+
+    def __init__(self, folder, needs, failure=SHORT_LOG):
+        super().__init__(FakeSetting(folder))
+        self.needs, self.failure, self.stops = needs, failure, []
+
+    def simulate(self, name, deck):
+        stop = float(re.search(r"^tran 5p (\S+)", deck, re.M)[1])
+        runs = re.findall(r"alter vvreg dc = (\S+)", deck)
+        self.stops.append((name, stop))
+        if any(self.needs[float(vreg)] > stop for vreg in runs):
+            (self.folder / f"{name}.log").write_text(self.failure)
+            raise SimulationError(f"{name}: a measure failed")
+        lines = [f"freq{k} = {1e9 * float(vreg):.6e}\ncurrent{k} = {1e-3 * float(vreg):.6e}" for k, vreg in enumerate(runs)]
+        return "\n".join(lines) + "\n"
+
+
+def test_ring_runs_are_lengthened_only_when_an_edge_is_missing(tmp_path):
+    runs = [(0, 1.0), (0, 1.45), (1, 1.0), (1, 1.45)]
+    bench = FakeRuns(tmp_path, {1.0: 60e-9, 1.45: 20e-9})
+    freq, current = bench.ring_frequencies("bands", runs)
+    assert freq == pytest.approx([1e9 * v for _, v in runs])
+    assert current == pytest.approx([1e-3 * v for _, v in runs])
+    long_runs = sorted(name for name, stop in bench.stops if stop == pytest.approx(blocks.RING_LONG_STOP))
+    assert long_runs and all(name.endswith("_long") for name in long_runs)
+
+    quick = FakeRuns(tmp_path, {1.0: 20e-9, 1.45: 20e-9})
+    quick.ring_frequencies("bands", runs)
+    assert all(stop == pytest.approx(32e-9) for _, stop in quick.stops)
+
+
+def test_ring_runs_fail_when_the_long_run_is_short_too(tmp_path):
+    bench = FakeRuns(tmp_path, {1.0: 200e-9, 1.45: 20e-9})
+    with pytest.raises(SimulationError):
+        bench.ring_frequencies("bands", [(0, 1.0), (0, 1.45)])
+
+
+def test_ring_runs_are_not_repeated_after_another_fault(tmp_path):
+    bench = FakeRuns(tmp_path, {1.0: 60e-9, 1.45: 20e-9}, failure="doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(SimulationError):
+        bench.ring_frequencies("bands", [(0, 1.0)])
+    assert len(bench.stops) == 1
+
+
+def test_too_short_reads_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    assert not blocks.too_short(log)
+    log.write_text(SHORT_LOG)
+    assert blocks.too_short(log)
+    log.write_text(SHORT_LOG + "doAnalyses: TRAN:  Timestep too small\n")
+    assert not blocks.too_short(log)
+    log.write_text("meas tran iring avg i(vvreg) from=1e-08 to=3e-08 failed!\n")
+    assert not blocks.too_short(log)
+
+
+# ------------------------------------------------------------------------------
+# A slipped cycle in the slope ramp
+# ------------------------------------------------------------------------------
+
+def test_held_before_slip_stops_at_the_first_jump():
+    period = T_REF / 7
+    # PULSE-to-E0 delays of the ramp at ss and -40 C, 700 MHz: the ring slipped at the ninth period
+    delays = [1344.9e-12, 1349.3e-12, 1352.7e-12, 1355.1e-12, 1357.9e-12, 1361.1e-12, 1368.0e-12, 1378.1e-12,
+              2.0e-12, 14.6e-12, 24.4e-12]
+    assert blocks.held_before_slip(delays, period) == 8
+    assert blocks.held_before_slip(delays[:8], period) == 8
+    # a slip the other way, and a drift of a fifth of a period that is no slip
+    assert blocks.held_before_slip([0.2 * period, 0.25 * period, 0.8 * period], period) == 2
+    assert blocks.held_before_slip([k * 0.2 * period for k in range(5)], period) == 5
+
+
+def test_held_before_slip_refuses_garbled_delays():
+    with pytest.raises(MeasureError):
+        blocks.held_before_slip([1e-9, math.nan, 1e-9], T_REF / 7)
+    with pytest.raises(MeasureError):
+        blocks.held_before_slip([], T_REF / 7)

@@ -193,7 +193,7 @@ def test_cal_fail_reports_state_and_attempts(library, attempts, unreachable):
     assert port.writes == []
 
 
-@pytest.mark.parametrize("state", ["offset", "inject", "acquire", "track"])
+@pytest.mark.parametrize("state", ["offset", "inject", "acquire", "reoffset", "track", "retune"])
 def test_band_search_ends_once_the_codes_are_set(library, state):
     port = RegisterFile(state, band=11, vrefc=20, dl_code=5)
     status = device(library, port).band_search(10)

@@ -231,6 +231,14 @@ def test_restarts_and_polarity_retry_pass():
     assert checks.state_order(names).passed
 
 
+def test_offset_reacquisition_only_from_and_back_to_tracking():
+    assert checks.state_order(COLD + ["reoffset", "track", "reoffset", "track", "retune", "track"]).passed
+    assert checks.state_order(COLD + ["reoffset", "band"]).passed
+    assert not checks.state_order(["acquire", "reoffset"]).passed
+    assert not checks.state_order(COLD + ["reoffset", "retune"]).passed
+    assert not checks.state_order(["offset", "reoffset"]).passed
+
+
 def test_visits_in_order_names_the_missing_state():
     names = ["power_up", "trim", "band", "fll", "inject", "acquire", "track"]
     result = checks.visits_in_order(names, checks.COLD_START, 0, len(names))

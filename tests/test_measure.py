@@ -370,6 +370,22 @@ def test_settled_level_keeps_a_still_or_ringing_node():
     assert measure.settled_level(0.5, 0.5000004, 0.5000006) == 0.5000006
 
 
+def test_settled_level_bounds_a_ramp():
+    # a VREFC DAC node at ss and -40 C crept 15.7 uV every 100 ns; Aitken's
+    # formula alone put it at 2.2 MV
+    samples = (0.6052015, 0.6052172, 0.6052329)
+    assert measure.settled_level(*samples) == pytest.approx(0.6052329 + 99 * 15.7e-6, abs=1e-9)
+    falling = tuple(-value for value in samples)
+    assert measure.settled_level(*falling) == pytest.approx(-0.6052329 - 99 * 15.7e-6, abs=1e-9)
+    # a mode of 20 us is taken as one of about 10 us: part of the way, never past the end
+    slow = settling(0.652, 0.600, 20e-6, (100e-9, 200e-9, 300e-9))
+    assert slow[2] < measure.settled_level(*slow) < 0.652
+    assert measure.settled_level(*slow) == pytest.approx(slow[2] + 99 * (slow[2] - slow[1]), rel=1e-9)
+    # the regulator's source node at ss, a ratio of 0.97 (about 3 us), is resolved
+    resolved = settling(0.652, 0.600, 3.3e-6, (100e-9, 200e-9, 300e-9))
+    assert measure.settled_level(*resolved) == pytest.approx(0.652, abs=1e-9)
+
+
 def test_settled_level_rejects_garbled_samples():
     with pytest.raises(MeasureError):
         measure.settled_level(1.0, float("nan"), 1.1)

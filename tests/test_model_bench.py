@@ -1,7 +1,13 @@
 # ==============================================================================
 # test_model_bench.py  lock runner output as the model bench reads it
 # ==============================================================================
+import json
+
+import pytest
+
+from mazurka import bench
 from mazurka.bench import read_lock
+from mazurka.spice import SimulationError
 
 
 def test_lock_time_is_read():
@@ -29,3 +35,27 @@ def test_garbled_output_gives_no_figure():
     assert read_lock(1, "lock_us = 58.45\n", "")[0] is None
     assert read_lock(0, "lock_us = 58.45\nLOCK did not rise within 400 us of reset release\n", "")[0] is None
 
+
+
+# ------------------------------------------------------------------------------
+# Export of a run's measurements into a test case
+# ------------------------------------------------------------------------------
+
+def test_export_names_the_corner_supply_and_temperature(tmp_path):
+    source, destination = tmp_path / "measurements.json", tmp_path / "case.json"
+    source.write_text(json.dumps({"corner": "ss", "vdd": 1.71, "temp": -40.0, "fine_ratio": 0.12}))
+    bench.export(source, destination, "ss")
+    written = json.loads(destination.read_text())
+    assert "at corner ss, 1.71 V, -40 C" in written["generated_by"]
+    assert written["fine_ratio"] == 0.12 and written["temp"] == -40.0
+
+
+def test_export_refuses_another_corner_or_a_missing_temperature(tmp_path):
+    source, destination = tmp_path / "measurements.json", tmp_path / "case.json"
+    source.write_text(json.dumps({"corner": "ss", "vdd": 1.71, "temp": -40.0}))
+    with pytest.raises(SimulationError):
+        bench.export(source, destination, "tt")
+    source.write_text(json.dumps({"corner": "ss", "vdd": 1.71}))
+    with pytest.raises(SimulationError):
+        bench.export(source, destination, "ss")
+    assert not destination.exists()

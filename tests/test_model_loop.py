@@ -229,6 +229,22 @@ def test_settling_run_locks_in_every_mode_at_tt():
         assert 0.25 <= figures["der1_ones"] <= 0.75
 
 
+def test_settling_run_reacquires_the_offset_with_acc1_held():
+    # At ss, 1.71 V and -40 C the line leaves the acquisition gear ps long, and
+    # the tracking step cannot cover that within an attempt
+    parameters = Parameters.load(Path(__file__).parent / "cases" / "measurements_ss_cold.json")
+    found = settle.settling_run(parameters, 7)
+    assert found.locked and found.lock_period < 2000
+    assert abs(found.u_s) < 1e-12
+    gear = found.record["gear"]
+    again = np.flatnonzero(gear[found.gear_periods:]) + found.gear_periods
+    assert again.size >= settle.REOFFSET_WAIT
+    # VC1 holds through each period of the reacquisition but the first
+    held = again[1:][np.diff(again) == 1]
+    step = parameters.pumps["acc1"].step_v
+    assert np.all(np.abs(found.record["vc1"][held] - found.record["vc1"][held - 1]) < 0.01 * step)
+
+
 @pytest.mark.parametrize("start, settles", [(2.3, 2), (2.6, 3)])
 def test_offset_loop_settles_at_the_nearest_whole_period(start, settles):
     # DR-4: outside 1.5T to 2.5T the offset loop settles at T or 3T

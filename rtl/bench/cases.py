@@ -16,6 +16,7 @@ from .trace import T_REF
 ROOT = Path(__file__).resolve().parents[2]
 MEASUREMENTS_TT = ROOT / "tests" / "cases" / "measurements_tt.json"
 MEASUREMENTS_FF = ROOT / "tests" / "cases" / "measurements_ff.json"
+MEASUREMENTS_SS_COLD = ROOT / "tests" / "cases" / "measurements_ss_cold.json"
 
 # ------------------------------------------------------------------------------
 # Bounds, all in reference periods
@@ -199,14 +200,18 @@ def common(trace, spec, names):
     gear = trace["gear"].astype(int)
     tracking = in_state(names, "track") & injection & (1 - gear)
     acquiring = in_state(names, "acquire")
+    reacquiring = in_state(names, "reoffset")
     settings = spec["settings"]
     found += [
         checks.gating(trace["en2"], tracking, settings.get("m2", ratio("m2")), "en2"),
         checks.gating(trace["en3"], tracking, settings.get("m3", ratio("m3")), "en3"),
         checks.always_high(trace["en1"], in_state(names, "acquire", "track", "retune"), "en1_every_period"),
-        checks.always_high(trace["en2"], acquiring | in_state(names, "offset"), "en2_ungated"),
+        checks.always_high(trace["en2"], acquiring | in_state(names, "offset", "reoffset"), "en2_ungated"),
         checks.always_high(trace["en3"], acquiring, "en3_ungated"),
-        checks.always_high(gear, acquiring | in_state(names, "offset", "retune"), "gear_in_acquisition"),
+        checks.always_high(gear, acquiring | in_state(names, "offset", "retune", "reoffset"), "gear_in_acquisition"),
+        checks.always_high(injection, reacquiring, "injection_in_reoffset"),
+        checks.always_high(1 - trace["en1"].astype(int), reacquiring, "en1_held_in_reoffset"),
+        checks.always_high(1 - trace["en3"].astype(int), reacquiring, "en3_held_in_reoffset"),
     ]
     if not settings.get("expect_cal_fail"):
         found.append(checks.never_high(trace["cal_fail"], 0, len(trace), "cal_fail"))
@@ -277,6 +282,12 @@ def drift_after_lock(parameters, mode):
 
 def ff_measurements():
     return MEASUREMENTS_FF if MEASUREMENTS_FF.exists() else None
+
+
+def ss_cold_measurements():
+    """The model bench's blocks at ss, 1.71 V and -40 C, where the delay line
+    reaches 2T at 700 MHz only at its least gain."""
+    return MEASUREMENTS_SS_COLD
 
 
 def ff_keywords(parameters, mode):
@@ -512,6 +523,7 @@ CASES = (
     Case("drift",        7, "drift",              judge_drift,       RELEASE, settings=drift_after_lock),
     Case("inverted",     7, "cold_start",         judge_inverted,    RELEASE, inverted_start),
     Case("trim_off_500", 5, "cold_start",         judge_trim,        RELEASE, trim_one_count_off),
+    Case("ss_cold_700",  7, "cold_start",         judge_lock,        RELEASE, measurements=ss_cold_measurements),
     Case("gating",       6, "gating_ratios",      judge_lock,        RELEASE,
          extra={"m2_field": GATING_M2, "m3_field": GATING_M3,
                 "m2": GATING_M2 * registers.FIELDS["m2"].scale, "m3": GATING_M3 * registers.FIELDS["m3"].scale}),

@@ -258,8 +258,9 @@ FORWARD = {
     "inject":   {"drop", "acquire"},
     "drop":     {"inject"},
     "acquire":  {"track"},
-    "track":    {"retune"},
+    "track":    {"retune", "reoffset"},
     "retune":   {"track"},
+    "reoffset": {"track"},
     "fail":     set(),
 }
 RESTARTS = {"band", "power_up", "fail", "off"}

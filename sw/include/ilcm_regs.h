@@ -221,11 +221,12 @@
 #define ILCM_STATE_RETUNE   11u
 #define ILCM_STATE_FAIL     12u
 #define ILCM_STATE_MANUAL   13u
+#define ILCM_STATE_REOFFSET 14u
 
 /* -------------------------------------------------------------------------- */
 /* Names of state, indexed by value */
 /* -------------------------------------------------------------------------- */
-#define ILCM_STATE_NAME_COUNT 14u
+#define ILCM_STATE_NAME_COUNT 15u
 #define ILCM_STATE_NAMES { \
     [0]  = "off",          \
     [1]  = "power_up",     \
@@ -240,7 +241,8 @@
     [10] = "track",        \
     [11] = "retune",       \
     [12] = "fail",         \
-    [13] = "manual"        \
+    [13] = "manual",       \
+    [14] = "reoffset"      \
 }
 
 #endif /* ILCM_REGS_H */

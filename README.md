@@ -27,20 +27,20 @@ The datasheet, `doc/datasheet.rst`, gives every figure at tt, ss and ff with the
 | row | worst figure | limit | bench | source | status |
 |---|---|---|---|---|---|
 | band coverage, every corner | 380 MHz at ff (low end), 1010 MHz at ss (high end) | 485 to 721 MHz covered | bands | extracted | met |
-| reference spur at 700 MHz, every corner | -46.7 dBc at tt (-47.1 ss, -54.5 ff) | at most -35 dBc (stretch -40) | loop, second run | extracted | met, stretch met |
+| reference spur at 700 MHz, every corner | -45.7 dBc at tt (-47.8 ss, -54.6 ff) | at most -35 dBc (stretch -40) | loop, second run | extracted | met, stretch met |
 | output duty under mismatch, every corner | 47.8 % at ss | 45 to 55 % | buffer | extracted | met |
 | power at 700 MHz, tt | 2.48 mW, analog blocks without the logic | at most 5 mW (stretch 3) | loop, second run | extracted | met; stretch met by the analog blocks alone |
 | integrated jitter, 10 kHz to 50 MHz, ss | 5.70 ps | at most 8 ps | model | model, estimate | met |
-| lock flag after reset release, every corner | 98.9 us at ss (700 MHz) | at most 200 us | model | model, RTL in Icarus | met at tt, ss and ff; 500 MHz fails to trim at ff, 125 °C (crossing run) |
+| lock flag after reset release, every corner | 58.2 us at ss (500 MHz); 60.3 us at ss, 1.71 V, -40 °C (700 MHz) | at most 200 us | model | model, RTL in Icarus | met at tt, ss, ff and ss at -40 °C (row lock_time_ss_cold); 500 MHz fails to trim at ff, 125 °C (crossing run) |
 | frequency-loop bandwidth, every corner and mode | 0.92 MHz at tt (500 MHz), 1.14 MHz at ff (500 MHz) | 0.5 to 2 MHz | model | model | met |
 | phase margin, every corner and mode | 63.0 deg at ss (700 MHz) | at least 55 deg | model | model | met |
 | model against transistors, +100 ps step | 56.8 % at tt (46.5 ss, 56.7 ff) | at most 20 % | loop, first run | extracted and model | open |
 | transistor loop locked, every corner | 1 at tt, ss and ff | 1 | loop | extracted and model | met |
-| logic bench failures, reset unknowns | 0 of 14 cases, 0 | 0 | logic | RTL | met |
-| routed logic violations, slack slow / fast | 0, 0.132 / 0.123 ns | 0, at least 0 | flow | flow extraction | met |
+| logic bench failures, reset unknowns | 0 of 15 cases, 0 | 0 | logic | RTL | met |
+| routed logic violations, slack slow / fast | 0, 0.250 / 0.100 ns | 0, at least 0 | flow | flow extraction | met |
 | die area | 0.213 mm2 | reported | area | drawn and estimated | reported |
 
-The jitter estimate holds the ring, the reference, the detector's sign, the delay line, the detector, the injection path, the level shifter with the output buffer (0.14 to 0.20 ps), VC1 and the regulator (doc/notes, "Model: jitter sources outside the ring"). It lacks the thermal noise of the kit's xhigh_po resistors, whose behavioural body .noise treats as noiseless. The delay line's own timing noise raised the detector's sigma from about 0.5 ps to 2.4 to 3.8 ps, and with one ACC1 capacitor the bandwidth then spread by 2.9 between ss and ff, because the pulse that drives ACC1 lasted a few gate delays and its charge followed the corner (0.46 fC up at ff against 1.23 fC at ss). That pulse is now timed by the pump's own bias, so its charge holds within 15 % over the corners, and ACC1's capacitor is 20 pF: the bandwidth is 0.93 to 1.14 MHz with at least 63.0 deg of margin in every mode at every corner (doc/notes, "accpulse: the frequency-loop pulse followed the corner's gate delays" and "Model: the ACC1 step sized again on the measured BBPD sigma"). The regulator is the largest jitter source at every corner.
+The jitter estimate holds the ring, the reference, the detector's sign, the delay line, the detector, the injection path, the level shifter with the output buffer (0.14 to 0.20 ps), VC1 and the regulator (doc/notes, "Model: jitter sources outside the ring"). It lacks the thermal noise of the kit's xhigh_po resistors, whose behavioural body .noise treats as noiseless. The delay line's own timing noise raised the detector's sigma from about 0.5 ps to 2.4 to 3.8 ps, and with one ACC1 capacitor the bandwidth then spread by 2.9 between ss and ff, because the pulse that drives ACC1 lasted a few gate delays and its charge followed the corner (0.46 fC up at ff against 1.23 fC at ss). That pulse is now timed by the pump's own bias, so its charge holds within 15 % over the corners, and ACC1's capacitor is 20 pF: the bandwidth is 0.93 to 1.14 MHz with at least 63.0 deg of margin in every mode at tt, ss and ff (doc/notes, "accpulse: the frequency-loop pulse followed the corner's gate delays" and "Model: the ACC1 step sized again on the measured BBPD sigma"). The regulator is the largest jitter source at every corner. At ss, 1.71 V and -40 °C, where the model bench runs for the lock row lock_time_ss_cold, the detector's sigma is 1.9 ps. There the bandwidth is 2.11 to 2.46 MHz with 35.1 to 44.4 deg of margin, outside both rows. This is listed in signoff/pending (crossing-model-ss-cold).
 
 The block measurements of the model bench start from the settled supply, as the loop bench's transistor runs do. That brought the model's agreement with the transistors at ss from 727 % to 42.5 % (53.5 % once ACC1's step was made larger, 51.2 % with its bias-timed pulse), but the agreement at tt moved from 9.1 % to 60.2 % (61.3 % with the bias-timed pulse, 56.8 % since the loop bench reads the model bench's measurements of all three modes), so the row is open at every corner with three recorded attempts (doc/notes, "Agreement, attempt 1" to "3").
 
@@ -93,7 +93,7 @@ A third transistor run, outside CI (`make loop-opposite`, tt, extracted ring, fr
 
 ## 5. Logic
 
-The reference-domain logic (`rtl/`) is synthesisable SystemVerilog clocked by the buffered reference. It runs power-up, the delay-line trim, band search with the reach test at the end codes, the FLL on VREFC, offset acquisition, injection with the SOUT polarity check and retry, acquisition with all three pumps in the acquisition gear, and tracking with ACC2 and ACC3 pulsed once every M2 and M3 periods. LOCK is asserted when the DIV16 count equals 4N ±1 and DER1 and DER2 are each 25 to 75 % ones over two 64-period windows. Coarse VREFC tracking, loss of lock, the 150 us attempt timer, CAL_FAIL after three attempts or an unreachable target, and a restart on a mode write follow the architecture. The DIV16 count is taken in its own clock domain and crosses by a synchronised window and a held value, and DER1 to DER3 and POL pass two-flop synchronisers. The register map is in `doc/registers.rst`.
+The reference-domain logic (`rtl/`) is synthesisable SystemVerilog clocked by the buffered reference. It runs power-up, the delay-line trim, band search with the reach test at the end codes, the FLL on VREFC, offset acquisition, injection with the SOUT polarity check and retry, acquisition with all three pumps in the acquisition gear, and tracking with ACC2 and ACC3 pulsed once every M2 and M3 periods. Before LOCK, a tracking window with DER1 balanced and DER2 on one side sends ACC2 alone back to the acquisition gear, with ACC1 and ACC3 held, until DER2 changes. This is the offset reacquisition. At ss, 1.71 V and -40 C the frequency loop moves 2T by about 10 ps after injection, and the line's tracking step covers only about 2 ps in an attempt (doc/notes, "logic: 700 MHz never raised LOCK at ss, 1.71 V and -40 C"). LOCK is asserted when the DIV16 count equals 4N ±1 and DER1 and DER2 are each 25 to 75 % ones over two 64-period windows. Coarse VREFC tracking, loss of lock, the 150 us attempt timer, CAL_FAIL after three attempts or an unreachable target, and a restart on a mode write follow the architecture. The DIV16 count is taken in its own clock domain and crosses by a synchronised window and a held value, and DER1 to DER3 and POL pass two-flop synchronisers. The register map is in `doc/registers.rst`.
 
 The logic bench (`python3 -m rtl.bench`) is cocotb on Icarus. It closes the RTL's loops around the model's plant at the tt parameters of `tests/cases/measurements_tt.json` and checks the sequence, the codes, the gating counts and LOCK in every case, and it runs the reset test, which fails on any unknown output after reset.
 
@@ -103,23 +103,23 @@ The following table lists the flow bench's figures from the clean-clone sign-off
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | limit |
 |---|---|---|---|
-| worst setup slack | 0.393 ns | 4.500 ns | |
-| worst hold slack | 0.132 ns | 0.123 ns | |
-| worst of setup and hold (slack_slow_ns, slack_fast_ns) | 0.132 ns | 0.123 ns | at least 0 |
+| worst setup slack | 0.507 ns | 4.584 ns | |
+| worst hold slack | 0.250 ns | 0.100 ns | |
+| worst of setup and hold (slack_slow_ns, slack_fast_ns) | 0.250 ns | 0.100 ns | at least 0 |
 | violations (router DRC, antenna, platform deck, kit deck) | 0 (0, 0, 0, 0) | | 0 |
-| cells, cell area, core area | 3498, 31826 um2, 68706 um2 | | |
+| cells, cell area, core area | 3482, 31258 um2, 68586 um2 | | |
 
-The three misses met on the way, all on the band-search path at the slow corner, are in doc/notes ("flow: ..."). The band search's decision path, 0.39 ns of setup slack at slow, is the one that binds.
+The three misses met on the way, all on the band-search path at the slow corner, are in doc/notes ("flow: ..."). The band search's decision path has the least setup slack, 0.51 ns at slow.
 
 ## 6. Model
 
-The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus, and a cold start that never raises LOCK gives the run's length (400 us) as a lower bound, which fails its row. Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates, and are labelled so. The ring's part comes from its impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points. The delay line, the detector and the injection path are held at each node's crossing of one noiseless edge, and `.noise` there gives the current that moves the edge over that node's window. VC1 and the regulator give their `.noise` spectra, which reach the output through the ring's gain and the injection. `model/README.md` describes the equations and inputs.
+The phase-domain model (`model/`, NumPy and SciPy) carries the detector equations of the architecture with the phase error as a state, three BBPD laws (a sign detector for the agreement and settling runs, the expected sign for lock time, and the linear gain for bandwidth, phase margin and jitter), the measured pump steps with residual and leakage, beta as a curve against phase error and the measured VC1-to-VREG response. The model bench (`python3 -m mazurka.bench model`) measures every block at its corner through the sign-off header and netlist, writes `measurements.json`, and prints the model's rows per mode. Lock time comes from the RTL closed around that corner's model in Icarus, and a cold start that never raises LOCK gives the run's length (400 us) as a lower bound, which fails its row. Sign-off also runs the bench at ss with -40 °C, the crossing ss_cold, for the row lock_time_ss_cold. There the band sweep's slowest runs are repeated at 80 ns, and the slope ramp's ring slips a cycle, so its line is fitted on the periods before the slip and the bench says so (doc/notes, "Model bench: three block measurements that failed at ss, 1.71 V and -40 C"). Every injected run of the block measurements is first run up to its first pulse, and its reference is then moved so that the pulse meets the free ring 0.75 ring periods before a SOUT edge, on the right lock point, because the other lock point of the N1-N2 switch can draw the ring from more than half a period. A run that still locks on the wrong point is repeated with the reference moved by half a ring period, and the bench names it. Parts that need none of each other's results run side by side, four ngspice runs at a time, each on one thread. Jitter and phase noise are estimates, and are labelled so. The ring's part comes from its impulse sensitivity function (48 charge kicks in one transient) and `.noise` at the cycle's bias points. The delay line, the detector and the injection path are held at each node's crossing of one noiseless edge, and `.noise` there gives the current that moves the edge over that node's window. VC1 and the regulator give their `.noise` spectra, which reach the output through the ring's gain and the injection. `model/README.md` describes the equations and inputs.
 
 The bandwidth bench (`python3 -m mazurka.bandwidth`) measures at 700 MHz only what the frequency loop's bandwidth rests on, the ACC1 step, the ring's fine gain on its regulator, the detector's timing noise and the regulator's response, finds the band and the delay-line code by successive approximation as the chip does, and closes the frequency loop alone in the model. Its project row, frequency_loop_bandwidth (0.5 to 2 MHz), is the one the ACC1 mirror fault is judged by, so the fault check does not repeat the whole model bench at each corner. At tt it gives 1.105 MHz against the model bench's 1.079 MHz at 700 MHz (doc/notes, "Bandwidth: CPU time of the frequency-loop bandwidth bench").
 
 ## 7. Bring-up library
 
-The bring-up library (`sw/`) is C11, built with gcc by `make sw` into `build/sw/libilcm.so`, with the register header generated from the register description and Python bindings through ctypes (`from sw import ilcm`). Register access goes through two callbacks, so the same library drives the simulated register port and a real bus. It powers the multiplier up, enables calibration in a mode, waits for band search and for LOCK with a bound by count, and reports CAL_FAIL with the sequencer state and attempt count. `sw/README.rst` gives the API and the error codes. `tests/test_bringup.py` runs the library in a thread that cocotb bridges to the RTL closed around the model in Icarus, as the logic bench does. LOCK came 79.7 to 86.5 us after enable in the three modes, CAL_FAIL with no band in reach after 26.7 us with the unreachable flag, and after three attempts at 461.5 us, and every bad call returned its error code without a register write.
+The bring-up library (`sw/`) is C11, built with gcc by `make sw` into `build/sw/libilcm.so`, with the register header generated from the register description and Python bindings through ctypes (`from sw import ilcm`). Register access goes through two callbacks, so the same library drives the simulated register port and a real bus. It powers the multiplier up, enables calibration in a mode, waits for band search and for LOCK with a bound by count, and reports CAL_FAIL with the sequencer state and attempt count. `sw/README.rst` gives the API and the error codes. `tests/test_bringup.py` runs the library in a thread that cocotb bridges to the RTL closed around the model in Icarus, as the logic bench does. LOCK came 53.7 to 58.7 us after enable in the three modes, CAL_FAIL with no band in reach after 26.7 us with the unreachable flag, and after three attempts at 461.5 us, and every bad call returned its error code without a register write.
 
 ## 8. Crossings
 

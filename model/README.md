@@ -59,7 +59,7 @@ The noise entry of the measurements is read as in the following table (single-si
 
 ## 5. Runs
 
-The settling run (`model.settle.settling_run`) uses law "sign", starts at injection-on in the acquisition gear from the mode's presets in the measurements, drops to the tracking gear with the M2 and M3 gating once DER1 and DER2 have each changed sign, and stops at the LOCK rule or after 15000 periods (150 us). The LOCK rule is a DIV16 count of 4N +-1 and DER1 and DER2 each 25 to 75 % ones, in two consecutive 64-period windows.
+The settling run (`model.settle.settling_run`) uses law "sign", starts at injection-on in the acquisition gear from the mode's presets in the measurements, drops to the tracking gear with the M2 and M3 gating once DER1 and DER2 have each changed sign, and stops at the LOCK rule or after 15000 periods (150 us). A window with DER1 balanced and DER2 on one side starts the offset reacquisition, as the sequencer does: ACC2 alone pumps in the acquisition gear, with ACC1 and ACC3 held, until DER2 leaves that side. The LOCK rule is a DIV16 count of 4N +-1 and DER1 and DER2 each 25 to 75 % ones, in two consecutive 64-period windows.
 
 The agreement run (`model.settle.agreement_run`) starts in the tracking gear at the same presets with VC1 offset by whole ACC1 steps, applies the reference step at the given edge and runs as long as the transistor run. Its figure is the sum over the periods from the step of (offset before the step - offset) / step, the same sum that the loop bench takes from the transistor edges, and `settle.step_error_pct` forms loop.step_error_pct from the two. The VC1 offset is the frequency step of the same run, and its VC1 change from the third period to the last is given as dvc1_mv for the frequency-step comparison. Both runs read every parameter from the measurements (DR-18).
 
