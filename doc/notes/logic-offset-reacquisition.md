@@ -38,7 +38,7 @@ Lock times of the model bench's lock run (`rtl.bench.lock`, seed 1). Each was ru
 | ff | 56.8 | 54.4 | 49.4 | 85.9 / 86.1 / 49.4 |
 | ss, 1.71 V, -40 C | 52.5 | 52.6 | 60.3 | 52.4 / 52.5 / no LOCK in 400 us |
 
-At ss and -40 C, seeds 1 to 8 lock in 49.3 to 53.4 us at 500 MHz, 51.0 to 55.3 us at 600 MHz and 59.3 to 61.0 us at 700 MHz. Before the change, seeds 1 and 2 at 700 MHz did not lock. The logic bench (15 cases, tt model and one ss_cold case) has no failed check. Its lock cases at tt moved from 99.2, 90.4 and 92.6 us to 94.7, 62.3 and 53.8 us at 500, 600 and 700 MHz. The bring-up library's runs lock 53.7 to 58.7 us after enable, against 79.7 to 86.5 us before. Every figure is from the model and the RTL, not from transistors.
+The clean-clone sign-off run of commit 25f82d9 (.ci/run) gave the same lock times at every corner, ss at -40 C included. At ss and -40 C, seeds 1 to 8 lock in 49.3 to 53.4 us at 500 MHz, 51.0 to 55.3 us at 600 MHz and 59.3 to 61.0 us at 700 MHz. Before the change, seeds 1 and 2 at 700 MHz did not lock. The logic bench (15 cases, tt model and one ss_cold case) has no failed check. Its lock cases at tt moved from 99.2, 90.4 and 92.6 us to 94.7, 62.3 and 53.8 us at 500, 600 and 700 MHz. The bring-up library's runs lock 53.7 to 58.7 us after enable, against 79.7 to 86.5 us before. Every figure is from the model and the RTL, not from transistors.
 
 The model's settling run of the loop bench locks sooner as well. On tests/cases/measurements_tt.json at 700 MHz with VC1 20 steps off, it locked in 4.1 us against 66.6 us before. The loop bench's second transistor run starts from its end.
 

@@ -28,4 +28,4 @@ The model bench at ss and -40 C (`signoff sim signoff/ilcm.toml model --corner s
 - Jitter: 4.38 ps, an estimate.
 - Frequency loop: 2.11, 2.44 and 2.46 MHz of bandwidth with 44.4, 37.9 and 35.1 degrees of margin, outside their rows. The BBPD sigma there is 1.89 to 1.91 ps, against 2.37 to 2.40 ps at ss. This is listed in signoff/pending (crossing-model-ss-cold) and was not worked on here.
 
-At tt, ss and ff the same bench gives the release's figures, so none of the three changes acts there. Bandwidth, phase margin and jitter are 0.92 to 1.07 MHz, 68.2 to 70.4 degrees and 4.19 ps at tt; 0.94 to 1.03 MHz, 63.0 to 65.8 degrees and 5.70 ps at ss; and 1.02 to 1.14 MHz, 67.5 to 69.7 degrees and 3.22 ps at ff. The tt and ss figures come from the model (`python3 -m model`) on the block measurements of `signoff sim` runs of bench loop, and the ff figures from `signoff sim` of bench model. No deck was run again at those corners.
+The clean-clone sign-off run of commit 25f82d9 gave the same lock times at ss and -40 C, took 1763 CPU seconds for that corner's block measurements, and printed the slip. At tt, ss and ff the same bench gives the release's figures, so none of the three changes acts there. Bandwidth, phase margin and jitter are 0.92 to 1.07 MHz, 68.2 to 70.4 degrees and 4.19 ps at tt; 0.94 to 1.03 MHz, 63.0 to 65.8 degrees and 5.70 ps at ss; and 1.02 to 1.14 MHz, 67.5 to 69.7 degrees and 3.22 ps at ff. The tt and ss figures come from the model (`python3 -m model`) on the block measurements of `signoff sim` runs of bench loop, and the ff figures from `signoff sim` of bench model. No deck was run again at those corners.
