@@ -4,7 +4,7 @@ At slow transistors, 1.71 V and -40 C with high passives (the crossing ss_cold),
 
 ## Failing case
 
-The model bench was run at ss with the temperature at -40 C (`signoff sim signoff/ilcm.toml model --corner ss --at temp=-40`, which is what the row lock_time_ss_cold of signoff/ilcm.toml runs). With the sequencer as it was, it printed lock_us = 400 for mode 7, the run's length, because LOCK never rose. The lock run on those measurements (`python3 -m rtl.bench.lock`, seed 1) went as follows.
+The model bench was run at ss with the temperature at -40 C (`signoff sim signoff/ilcm.toml model --corner ss --at temp=-40`, which is what the row lock_time_ss_cold of signoff/ilcm.toml runs). With the sequencer as it was, the lock run on its measurements (`python3 -m rtl.bench.lock`, seeds 1 and 2) never raised LOCK in mode 7 within the run's 400 us. Seed 1 went as follows.
 
 | period | state | ring (MHz) | tau - 2T* (ps) |
 |---|---|---|---|
@@ -15,7 +15,7 @@ The model bench was run at ss with the temperature at -40 C (`signoff sim signof
 | 16491 | band, second attempt | 701.1 | |
 | 40007 | track, third attempt, end of the run | 700.6 | |
 
-The trim ends on delay-line code 0 and band search on band 2. The offset state balances the line against the free ring, which the FLL leaves at 697.8 MHz, 0.31 % slow. Once injection is on, ACQUIRE pulls the ring to 700 MHz and 2T falls by about 9 ps, so the line is 10 ps long. ACQUIRE leaves the acquisition gear once DER1 and DER2 have each changed. Here that took 22 periods: DER2 changed in its first period, because it was balanced against the free ring, and DER1 changed as the ring passed 701 MHz. In tracking the frequency loop settles where x1 = -(N-2) dT - u is zero, with the line about 5 ps long (tau - 2T* = u), and DER2 reads 0 in every 64-period window. One tracking step of ACC2 moves the line by about 0.02 ps there: 0.07 mV on VC2 every M2 = 128 periods, at the line's least gain of about 0.3 ps/mV (code 0 near the top of VC2's range). That is about 2 ps in an attempt. The tracking gear cannot cover the offset, so LOCK never rises.
+The trim ends on delay-line code 0 and band search on band 2. The offset state balances the line against the free ring, which the FLL leaves at 697.8 MHz, 0.31 % slow. Once injection is on, ACQUIRE pulls the ring to 700 MHz and 2T falls by about 9 ps, so the line is 10 ps long. ACQUIRE leaves the acquisition gear once DER1 and DER2 have each changed. Here that took 22 periods: DER2 changed in its first period, because it was balanced against the free ring, and DER1 changed as the ring passed 701 MHz. In tracking the frequency loop settles where x1 = -(N-2) dT - u is zero, with the line 5 to 7 ps long (tau - 2T* = u), and DER2 reads 0 in every 64-period window. One tracking step of ACC2 moves the line by about 0.02 ps there: 0.07 mV on VC2 every M2 = 128 periods, at the line's least gain of about 0.3 ps/mV (code 0 near the top of VC2's range). That is about 2 ps in an attempt. The tracking gear cannot cover the offset, so LOCK never rises.
 
 ## Attempts
 

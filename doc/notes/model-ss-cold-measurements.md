@@ -1,6 +1,6 @@
 # Model bench: three block measurements that failed at ss, 1.71 V and -40 C
 
-The model bench had run only at tt, ss and ff. Run at ss with the temperature at -40 C and high passives (the crossing ss_cold), it failed in three places before it reached the lock runs. Each failure is in the bench's measurement, not in a block. The bench runs there in every sign-off run, for the row lock_time_ss_cold of signoff/ilcm.toml.
+The model bench had run only at tt, ss and ff. Run at ss with the temperature at -40 C and high passives (the crossing ss_cold), it failed in three places: two stopped its block measurements, and the third failed the bench after its lock runs. Each failure is in the bench's measurement, not in a block. The bench runs there in every sign-off run, for the row lock_time_ss_cold of signoff/ilcm.toml.
 
 ## The slowest bands gave no period
 
@@ -8,7 +8,7 @@ The band sweep runs each of the 16 bands at VREG 1.0, 1.225 and 1.45 V for 32 ns
 
 ## A creeping DAC node was extrapolated to 2.2 MV
 
-The settled supply state samples every node of the bias, the VREFC DAC and the regulator three times, 100 ns apart, and takes each to the level that one exponential mode approaches (Aitken's extrapolation, `measure.settled_level`). At ss_cold the DAC node XDAC.FT read 0.6052015, 0.6052172 and 0.6052329 V in mode 5. That is a ramp of 15.7 uV a step, with a step ratio of 0.99998, and the formula put the node at 2.2 MV. The settled run of that mode, 100 ns long, then ran for more than 13 CPU minutes before it was stopped. The step ratio is now taken as at most 0.99, a time constant of about 10 us, so a ramp moves by at most 99 of its last steps (1.6 mV here). The slowest node that is meant to be extrapolated, the regulator's source node XLDO.SA, has a ratio of 0.90 to 0.97 at ss (mode 7: 0.9686, about 3 us), so the cap does not touch it.
+The settled supply state samples every node of the bias, the VREFC DAC and the regulator three times, 100 ns apart, and takes each to the level that one exponential mode approaches (Aitken's extrapolation, `measure.settled_level`). At ss_cold the DAC node XDAC.FT read 0.6052015, 0.6052172 and 0.6052329 V in mode 5. That is a ramp of 15.7 uV a step, whose step ratio the printed digits cannot tell from 1, and the formula put the node at 2.2 MV. The settled run of that mode, 100 ns long, then ran for more than 13 CPU minutes before it was stopped. The step ratio is now taken as at most 0.99, a time constant of about 10 us, so a ramp moves by at most 99 of its last steps (1.6 mV here). The slowest node that is meant to be extrapolated, the regulator's source node XLDO.SA, has a ratio of 0.90 to 0.97 at ss (mode 7: 0.9686, about 3 us), so the cap does not touch it.
 
 Two lower caps were tried first and not kept:
 
