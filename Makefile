@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup layout layout-plot sw flow flow-figures area area-figures crossings loop loop-negative loop-opposite behavioural model logic regs measurements plots unit test signoff pending clean
+.PHONY: setup layout layout-plot implants sw flow flow-figures area area-figures crossings loop loop-negative loop-opposite behavioural model logic regs measurements plots unit test signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -28,6 +28,11 @@ build/layout/ring.gds: layout/ring.py
 
 layout-plot: build/layout/ring.gds
 	$(LAYOUT_PYTHON) -m mazurka.plot_layout build/layout/ring.gds doc/plots/ring_layout.png
+
+# Implant enclosure of diffusion and taps (psd.5a, psd.5b, nsd.5a, nsd.5b),
+# which neither the kit's KLayout deck nor Magic checks in sign-off
+implants: build/layout/ring.gds
+	$(LAYOUT_PYTHON) -m mazurka.implants build/layout/ring.gds
 
 # ------------------------------------------------------------------------------
 # Transistor loop at one corner, with its lock transient plot
@@ -125,7 +130,7 @@ signoff: layout | build
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: unit signoff pending
+test: unit implants signoff pending
 
 clean:
 	rm -rf build

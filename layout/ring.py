@@ -462,10 +462,12 @@ def draw(name="ring"):
     nrow.box("psdm", -0.125, -0.125, row_end + 0.125, TAP_H + 0.125)
     nrow.box("nsdm", 0.375, N_TOP - 1.5 - 0.125, row_end - 0.375, N_TOP + 0.125)
     nrow.box("m1", 0.0, -0.8, row_end, TAP_H - 0.04)
-    for x0, x1, net, view in ((0.0, ring_end + 0.1, "VREG", ringrow), (p_start - 0.4, row_end, "VDD", prow)):
+    # psdm 0.125 beyond the row's first diffusion (psd.5a)
+    for x0, x1, first_diff, net, view in ((0.0, ring_end + 0.1, 0.5, "VREG", ringrow),
+                                          (p_start - 0.4, row_end, p_start, "VDD", prow)):
         tap_strip(view, x0, x1)
         view.box("nsdm", x0 - 0.125, -0.125, x1 + 0.125, TAP_H + 0.125)
-        view.box("psdm", x0 + 0.375, P_TOP - 3.0 - 0.125, x1 - 0.375, P_TOP + 0.125)
+        view.box("psdm", first_diff - 0.125, P_TOP - 3.0 - 0.125, x1 - 0.375, P_TOP + 0.125)
         view.box("nwell", x0 - 0.3, -0.3, x1 + 0.3, P_TOP + 0.2)
         view.box("m1", x0, -0.8, x1, TAP_H - 0.04)
         drawing.port("m1", net, (x0 + x1) / 2, view.y(-0.4))

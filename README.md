@@ -54,11 +54,12 @@ The ring block is drawn by `layout/ring.py`, a klayout.db script run by `make la
 
 The first floorplan ran every net through one tall channel and left the injection gate dead on the extraction (GATE never rose, realignment 0.01 at tt). The driver and the slope window were resized together with the new floorplan, and the 1 x 1 capacitor on the hold node was removed, because the drawn wiring now does its work (doc/notes, "ring: the drawn injection gate never rose").
 
-The following table lists the drawn ring's own sign-off (`signoff run signoff/ring.toml`, the ring alone, capacitance-only extraction).
+The following table lists the drawn ring's own sign-off (`signoff run signoff/ring.toml`, the ring alone, capacitance-only extraction). The kit's KLayout deck checks the width and spacing of psdm and nsdm but not their enclosure of diffusion and taps, and Magic, which makes the implants itself, does not check that enclosure in a GDS that it reads, so the DRC of sign-off does not report it. `make implants` (`mazurka/implants.py`) checks it on the drawn ring and is part of the tests.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| implant around diffusion and taps, 0.125 um (psd.5a, psd.5b, nsd.5a, nsd.5b; `make implants`) | no violation |
 | LVS, Magic and netgen | 52 devices and 11 ports match |
 | extracted wiring capacitance | 168.7 fF |
 | area (ring.area_um2) | 1770 um2 (77.5 x 22.8 um) |
@@ -133,11 +134,11 @@ The transistor loop at the typical corner, its results, and a plot of its lock t
 
     make setup loop
 
-The tests, as CI runs them (unit tests, `signoff run` on each configuration in `signoff/`, then the open items):
+The tests, as CI runs them (unit tests, the implant check of the drawn ring, `signoff run` on each configuration in `signoff/`, then the open items):
 
     make setup test
 
-Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, `make loop-opposite` starts the transistor loop on the wrong lock point, `make flow` runs the logic through the OpenROAD flow, `make area` prints the area of every block, `make sw` builds the bring-up library, and `make crossings` runs the block benches at the crossed corners (outside CI).
+Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make implants` checks the implants' enclosure of its diffusion and taps, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, `make loop-opposite` starts the transistor loop on the wrong lock point, `make flow` runs the logic through the OpenROAD flow, `make area` prints the area of every block, `make sw` builds the bring-up library, and `make crossings` runs the block benches at the crossed corners (outside CI).
 
 The last clean-clone run of `.ci/run` (commit 25f82d9, HOME empty, CI=true, the 8-core design machine with no other work) ended with exit 0 in 45.6 minutes and used 263.6 CPU-minutes (user 260.0, system 3.6), as `.ci/run` prints at its end. Its 565 unit tests passed in 73 s. signoff/ilcm.toml gave SIGNOFF OPEN: spec OPEN (50 of 59 items passed in 2194 s, every failure on signoff/pending), goals PASS and faults 5 of 5 caught in 446 s. signoff/ring.toml gave SIGNOFF PASS. The lock check is not applicable in a clone with no ../shared beside it. The model and loop benches of a corner share one set of block measurements (section 4). In that run these took 1617 to 2121 CPU seconds a corner at tt, ss and ff, most of it in the realignment curve and the settled supply of three modes (doc/notes, "Model: CPU time of the block measurements"). The model bench's run at ss and -40 °C for the row lock_time_ss_cold took 1763 CPU seconds more, and the loop's two transistor runs took 259 to 570 CPU seconds a corner. The CPU seconds of a run grow with the machine's load: the model bench's delay-table deck took 43 s alone and about 105 s as one of eight side by side (doc/notes, "CI: the loop bench measured its blocks again"). The ACC1 mirror fault is judged by the short bandwidth bench (section 6), so no fault runs the model bench again. The aim is at most 180 CPU-minutes, which 2 cores would finish within the 120 minutes that CI allows, so ci-time stays in signoff/pending.
 
@@ -152,7 +153,7 @@ The repository is laid out as in the following table.
 | flow/ | OpenROAD flow settings, constraints and timing scripts of the logic |
 | behavioural/ | behavioural blocks for bring-up |
 | benches/ | block testbenches (plain ngspice decks) |
-| mazurka/ | block measurements, model and loop bench script, transistor runs, ring and timing noise, flow figures, area, crossings, plots |
+| mazurka/ | block measurements, model and loop bench script, transistor runs, ring and timing noise, flow figures, area, crossings, the ring's implant check, plots |
 | model/ | phase-domain model, plant, settling and agreement runs, noise estimate |
 | regs/ | register description and its generator |
 | rtl/ | reference-domain logic, reset test, and the cocotb logic bench in rtl/bench/ |
