@@ -57,6 +57,13 @@ def test_half_the_enclosure_is_found(tmp_path):
     assert found["psd.5a"] == []
 
 
+def test_implant_edge_on_the_diffusion_edge_is_found(tmp_path):
+    gds = write_gds(tmp_path / "a.gds", [(DIFF, BOX), (PSDM, around(BOX, 0.0))])
+    (x, y, gap), = implants.violations(gds)["psd.5a"]
+    assert gap == 0.0
+    assert x == pytest.approx(1.0, abs=1e-6)
+
+
 def test_tap_goes_under_its_own_rule(tmp_path):
     gds = write_gds(tmp_path / "a.gds", [(TAP, BOX), (PSDM, around(BOX, 0.125, right=0.1))])
     found = implants.violations(gds)
