@@ -140,7 +140,7 @@ The tests, as CI runs them (unit tests, the implant check of the drawn ring, `si
 
 Other targets: `make layout` draws the ring into `build/layout/ring.gds` (the tests do it first), `make layout-plot` redraws its picture, `make implants` checks the implants' enclosure of its diffusion and taps, `make model CORNER=ss` runs the model bench at one corner, `make logic` runs the logic bench, `make regs` regenerates the register views, `make measurements` writes `tests/cases/measurements_tt.json` from a model bench run at tt, `make plots` redraws the tuning curves and the phase-noise plot, `make loop-negative` runs the loop with a -100 ps reference step, `make loop-opposite` starts the transistor loop on the wrong lock point, `make flow` runs the logic through the OpenROAD flow, `make area` prints the area of every block, `make sw` builds the bring-up library, and `make crossings` runs the block benches at the crossed corners (outside CI).
 
-The last clean-clone run of `.ci/run` (commit 70b466a, HOME empty, CI=true, an 8-core machine with no other work, started afresh and not the one that ran the earlier releases) ended with exit 0 in 54.4 minutes and used 324.1 CPU-minutes (user 319.6, system 4.4), as `.ci/run` prints at its end. Its 575 unit tests passed in 75 s and the implant check found no violation. signoff/ilcm.toml gave SIGNOFF OPEN: spec OPEN (50 of 59 items passed in 2709 s, every failure on signoff/pending), goals PASS and faults 5 of 5 caught in 454 s. signoff/ring.toml gave SIGNOFF PASS. The lock check is not applicable in a clone with no ../shared beside it. Every figure of section 2 is the one that the run of commit 25f82d9 gave on the earlier machine in 263.6 CPU-minutes and 45.6 minutes wall; CPU figures of two machines are not compared here. The model and loop benches of a corner share one set of block measurements (section 4). In the run of 70b466a these took 2037 to 2618 CPU seconds a corner at tt, ss and ff, most of it in the realignment curve and the settled supply of three modes (doc/notes, "Model: CPU time of the block measurements"). The model bench's run at ss and -40 °C for the row lock_time_ss_cold took 2153 CPU seconds more, and the loop's two transistor runs took 359 to 899 CPU seconds a corner. The CPU seconds of a run grow with the machine's load: the model bench's delay-table deck took 43 s alone and about 105 s as one of eight side by side (doc/notes, "CI: the loop bench measured its blocks again"). The ACC1 mirror fault is judged by the short bandwidth bench (section 6), so no fault runs the model bench again. The aim is at most 180 CPU-minutes, which 2 cores would finish within the 120 minutes that CI allows, so ci-time stays in signoff/pending.
+The clean-clone run of `.ci/run` of commit 70b466a (HOME empty, CI=true, an 8-core machine with no other work, started afresh and not the one that ran the earlier releases) ended with exit 0 in 54.4 minutes and used 324.1 CPU-minutes (user 319.6, system 4.4), as `.ci/run` prints at its end. Its 575 unit tests passed in 75 s and the implant check found no violation. signoff/ilcm.toml gave SIGNOFF OPEN: spec OPEN (50 of 59 items passed in 2709 s, every failure on signoff/pending), goals PASS and faults 5 of 5 caught in 454 s. signoff/ring.toml gave SIGNOFF PASS. The lock check is not applicable in a clone with no ../shared beside it. Every figure of section 2 is the one that the run of commit 25f82d9 gave on the earlier machine in 263.6 CPU-minutes and 45.6 minutes wall; CPU figures of two machines are not compared here. The model and loop benches of a corner share one set of block measurements (section 4). In the run of 70b466a these took 2037 to 2618 CPU seconds a corner at tt, ss and ff, most of it in the realignment curve and the settled supply of three modes (doc/notes, "Model: CPU time of the block measurements"). The model bench's run at ss and -40 °C for the row lock_time_ss_cold took 2153 CPU seconds more, and the loop's two transistor runs took 359 to 899 CPU seconds a corner. The CPU seconds of a run grow with the machine's load: the model bench's delay-table deck took 43 s alone and about 105 s as one of eight side by side (doc/notes, "CI: the loop bench measured its blocks again"). The ACC1 mirror fault is judged by the short bandwidth bench (section 6), so no fault runs the model bench again. The aim is at most 180 CPU-minutes, which 2 cores would finish within the 120 minutes that CI allows, so ci-time stays in signoff/pending.
 
 ## 10. Repository
 
